@@ -1,0 +1,340 @@
+sram10t bit cell
+================
+
+sram10t_cell is the storage cell of the sram10t memory. It is a cross-coupled latch with two write access devices, a
+tail switch under each pull-down and a two-device read stack that shares the left tail. Its pull-downs sit on the tails
+so that a write can open the tail under the node that must rise, and its read stack is decoupled from the latch, so
+a read cannot disturb the stored value. Every device is an nfet_01v8 or a pfet_01v8 of the SKY130 PDK. The topology
+is that of the 10T cell in "Design of Novel Low Power (NLP) SRAM Cell for Wireless Sensor Network Applications",
+section 2, drawn here in a planar 130 nm process, where the paper used 14 nm FinFETs.
+
+Devices
+-------
+
+The sizes come from design/sram10t.toml, in um. The first sizing uses the smallest device of the models everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - Drain
+     - Gate
+     - Source
+     - Bulk
+     - W
+     - L
+   * - MPL
+     - left pull-up
+     - Q
+     - QB
+     - VDD
+     - VDD
+     - 0.42
+     - 0.15
+   * - MNL
+     - left pull-down
+     - Q
+     - QB
+     - TL
+     - VSS
+     - 0.42
+     - 0.15
+   * - MTL
+     - left tail switch and read stack tail
+     - TL
+     - LW
+     - VSS
+     - VSS
+     - 0.42
+     - 0.15
+   * - MPR
+     - right pull-up
+     - QB
+     - Q
+     - VDD
+     - VDD
+     - 0.42
+     - 0.15
+   * - MNR
+     - right pull-down
+     - QB
+     - Q
+     - TR
+     - VSS
+     - 0.42
+     - 0.15
+   * - MTR
+     - right tail switch
+     - TR
+     - RW
+     - VSS
+     - VSS
+     - 0.42
+     - 0.15
+   * - MAL
+     - left access
+     - BL
+     - WL
+     - Q
+     - VSS
+     - 0.42
+     - 0.15
+   * - MAR
+     - right access
+     - BLB
+     - WL
+     - QB
+     - VSS
+     - 0.42
+     - 0.15
+   * - MRS
+     - read device gated by Q
+     - RX
+     - Q
+     - TL
+     - VSS
+     - 0.42
+     - 0.15
+   * - MRA
+     - read access
+     - RBL
+     - RWL
+     - RX
+     - VSS
+     - 0.42
+     - 0.15
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Runs
+     - Function
+   * - BL, BLB
+     - inout
+     - column, met2
+     - write bitlines, precharged high
+   * - RBL
+     - output
+     - column, met2
+     - read bitline, precharged high, discharged when Q is 1
+   * - LW, RW
+     - input
+     - column, met2
+     - tail switch gates, high except during a write
+   * - WL
+     - input
+     - row, met1
+     - write word line
+   * - RWL
+     - input
+     - row, met1
+     - read word line
+   * - VDD, VSS
+     - supply
+     - row, met1
+     - supplies, tied to the cell's own n-well and substrate taps
+
+Q and QB are labelled in the layout, so a testbench can force and probe them after extraction as xdut.q and xdut.qb.
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - WL
+     - RWL
+     - LW
+     - RW
+     - BL
+     - BLB
+     - RBL
+   * - hold
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - write 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - 1
+   * - write 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+   * - read
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - falls if Q is 1
+
+LW is also the tail of the read stack, so a read of a stored 1 cannot discharge RBL while LW is low. Reads and writes of
+one column therefore must not overlap, and a read may start only after the tail pulse of the last write has ended.
+While a tail is open, the other cells of the column that store 0 on that side hold it only on node capacitance, so the
+tail is opened in a short self-timed pulse.
+
+Figures
+-------
+
+Each figure is measured by a testbench under benches/ and judged by the sign-off run over the corners and mismatch
+samples of the specification. Every bench runs both stored values and reports the worse one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Method
+   * - hold.snm_mv
+     - benches/hold.sp
+     - Hold mode. Q is forced through a switch resistor and swept while QB is read, then QB is forced and Q read. The
+       figure is the side of the largest square in the smaller lobe of the butterfly, found along the diagonals of
+       Seevinck's rotated axes by girsa.measure. A lobe that is not closed by two crossings counts as 0.
+   * - write.trip_pct
+     - benches/write.sp
+     - WL high and both tails on. From a held state, the bitline on the side that holds 1 falls from VDD to 0 in
+       200 ns, slowly enough to be static, while the other bitline stays at VDD. The figure is the bitline level at
+       which Q and QB first cross, in percent of VDD, for the worse direction. It is 0 where the cell does not flip.
+   * - retention.drv_mv
+     - girsa.retention, running benches/hold.sp
+     - The supply of the hold butterfly is bisected between VDD and 20 mV to a resolution of 5 mV. The figure is the
+       lowest supply at which both lobes are open, the upper end of the last interval.
+   * - leakage.cell_pa
+     - benches/leakage.sp
+     - Hold mode with BL, BLB and RBL at VDD. The figure is the sum of the currents drawn from VDD and the three bitline
+       sources, for the worse stored value.
+
+Layout
+------
+
+``girsa layout`` draws the cell with klayout.db from the sizing, under the ordinary logic rules of the PDK, whose
+values girsa/layout/rules.py collects. No cell, bit cell or PCell of the PDK is used. The devices sit on four
+diffusion strips:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip
+     - Devices, left to right
+   * - pull-up, in the n-well
+     - MPL and MPR, sharing the VDD source
+   * - right write strip
+     - MNR and MAR
+   * - left write strip
+     - MAL and MNL
+   * - read strip
+     - MTR, MTL, MRS and MRA, with MTL and MRS sharing TL
+
+The gate of MRS, MNR and MPR is one straight poly line that carries Q. Q and QB cross in local interconnect below the
+n-well. TL runs in local interconnect, and TR crosses it on a short met1 jumper. The cell holds its own n-well tap
+beside the pull-up strip and its own substrate tap at the left edge. WL, RWL, VDD and VSS run across the full width
+on met1, and BL, BLB, RBL, LW and RW run across the full height on met2, so the cell tiles by mirroring about either
+edge. A mirrored 2x2 array is checked with the PDK's KLayout rules in the tests. At the first sizing the cell is
+2.895 um wide and 3.745 um high.
+
+Results
+-------
+
+The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit 7ef35c4. Every
+figure was simulated on the netlist extracted from the layout, with wiring capacitance, at tt, ss and ff, at -40 C and
+125 C, in 40 mismatch samples each. Leakage is held at tt and 27 C only. The worst value of all runs is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range of all runs
+   * - hold_snm
+     - at least 250 mV at 1.8 V
+     - 552 mV
+     - ff, 125 C
+     - 552 to 795 mV
+   * - write_trip
+     - at least 20 % of VDD
+     - 23.9 %
+     - ss, 1.62 V, 125 C
+     - 23.9 to 57.2 %
+   * - retention
+     - at most 700 mV
+     - 520 mV
+     - ss, 125 C
+     - 139 to 520 mV
+   * - leakage
+     - at most 200 pA
+     - 60.6 pA
+     - tt, 27 C
+     - 17.0 to 60.6 pA
+   * - cell_area
+     - at most 15 um2
+     - 10.84 um2
+     - bounding box
+     -
+
+The write trip is the row with the least margin.
+
+Run time
+--------
+
+The same run measured the seconds of each simulation, on 8 cores shared by the whole run. The retention search runs
+ngspice 11 times for each sample and takes most of the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds each, mean
+     - CPU minutes
+   * - hold
+     - 240
+     - 1.3
+     - 5.1
+   * - write
+     - 240
+     - 0.7
+     - 2.9
+   * - retention
+     - 240
+     - 5.3
+     - 21.0
+   * - leakage
+     - 40
+     - 0.5
+     - 0.3
+
+The whole of ``.ci/run`` took 4 minutes 37 seconds and 27 CPU minutes, so it stays within 60 minutes on 2 cores.
+
+Known limits
+------------
+
+With WL high and both bitlines at VDD, the latch leans on the pull-down and tail in series against the access
+device. In the schematic run ``signoff sim signoff/sram10t.toml write --schematic --corner ff,ss --at temp=125``, two
+of 40 mismatch samples at ff and 125 C lost their state in that condition before the bitline moved, and the bench
+reported a write trip of 100 % for them. No row holds the cell in this condition. In the macro, WL rises together with
+WE, which drives both bitlines of every column, so the cell then holds no data that the write does not replace.
+
+Antenna rules are not checked.

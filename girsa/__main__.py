@@ -1,0 +1,5 @@
+import sys
+
+from girsa.cli import main
+
+sys.exit(main())

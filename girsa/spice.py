@@ -1,0 +1,82 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "sram10t.limits.toml"
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector")
+START = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class SpiceError(Exception):
+    pass
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name):
+    known = corners()
+    if name not in known:
+        raise SpiceError(f"no corner {name}; the corners are {', '.join(known)}")
+    return known[name]
+
+
+def _library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not path.exists():
+        raise SpiceError(f"no model library at {path}")
+    return path
+
+
+def _section(path, name):
+    found = re.search(rf"(?ms)^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text())
+    if not found:
+        raise SpiceError(f"{path} has no section {name}")
+    for line in found[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def models(process, res="typ", mismatch=False):
+    # include the section's files directly, since loading the combined library through .lib takes seconds a run
+    text = "\n".join(_section(_library(), process + ("_mm" if mismatch else "")))
+    if res != "typ":
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{res}")
+    return text
+
+
+def header(name, temp=None, vdd=None, seed=None):
+    entry = corner(name)
+    lines = [models(entry["process"], entry.get("res", "typ"), seed is not None)]
+    lines += [f".option seed={seed or 1}", f".temp {entry['temp'] if temp is None else temp}"]
+    lines += [f".param vdd={entry['vdd'] if vdd is None else vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, deck):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(START)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    text = done.stdout + done.stderr
+    (folder / "ngspice.out").write_text(text)
+    if done.returncode != 0 or ERRORS.search(text):
+        found = ERRORS.search(text)
+        raise SpiceError(f"ngspice failed in {folder}: {found[0] if found else f'exit code {done.returncode}'}")
+    return text

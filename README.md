@@ -1,0 +1,36 @@
+# GIRSA and sram10t
+
+GIRSA sizes SRAM cells for SKY130, writes their netlists and draws their layouts. sram10t is the memory it proves itself on: an 8-word by 8-bit static memory for the data buffer of a sensor node, built from a 10-transistor cell whose pull-downs sit on tail switches. This release holds the bit cell sram10t_cell, from its sizing to a layout that is clean in DRC and LVS and is simulated after extraction.
+
+## Fresh machine
+
+Two commands build and check everything:
+
+| command | what it does |
+|---|---|
+| `make` | creates the virtual environment .venv from requirements.txt, writes the netlist and the layout from design/sram10t.toml into build/, and prints the cell's simulated figures at the typical corner |
+| `make test` | runs the pytest suite and then `signoff run signoff/sram10t.toml`, the whole sign-off that CI runs |
+
+The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The SKY130 PDK is found through PDK_ROOT. Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
+
+## GIRSA commands
+
+| command | reads | writes |
+|---|---|---|
+| `girsa netlist` | design/sram10t.toml | netlists/sram10t_cell.spice, or the folder given by --out |
+| `girsa layout` | design/sram10t.toml | build/gds/sram10t_cell.gds, or the folder given by --out |
+
+The committed netlist is rebuilt by every `make` into build/netlists, and sign-off holds the two equal. After a change of the sizing, run `.venv/bin/girsa netlist` and commit the result.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| girsa/ | the Python package: sizing, netlist writer, figure measurements, retention search |
+| girsa/layout/ | the klayout.db generator of the bit cell and its rule values |
+| design/ | the committed sizing |
+| netlists/ | committed schematic netlists |
+| benches/ | ngspice decks of the cell's figures |
+| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| tests/ | pytest tests, with cases/ for inputs the project writes |
+| doc/ | the block's manual and the design review table |
