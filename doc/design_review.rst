@@ -67,7 +67,7 @@ First review
      - The CI budget was estimated from runs that load the kit through its combined library file.
      - high
      - The budget is kept as runs times measured seconds.
-     - The sign-off run of ``.ci/run`` on commit 7ef35c4 measured the four cell rows at 29 CPU minutes, listed in
+     - The sign-off run of ``.ci/run`` on commit 5c296cf measured the four cell rows at 28 CPU minutes, listed in
        "sram10t bit cell", section Run time. The pattern runs of the macro are not timed yet.
 
 Second review

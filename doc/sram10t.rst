@@ -256,7 +256,7 @@ edge. A mirrored 2x2 array is checked with the PDK's KLayout rules in the tests.
 Results
 -------
 
-The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit 7ef35c4. Every
+The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit 5c296cf. Every
 figure was simulated on the netlist extracted from the layout, with wiring capacitance, at tt, ss and ff, at -40 C and
 125 C, in 40 mismatch samples each. Leakage is held at tt and 27 C only. The worst value of all runs is given.
 
@@ -299,8 +299,9 @@ The write trip is the row with the least margin.
 Run time
 --------
 
-The same run measured the seconds of each simulation, on 8 cores shared by the whole run. The retention search runs
-ngspice 11 times for each sample and takes most of the time.
+The same run, on 8 cores shared by the whole run, gives the seconds of each simulation as the time between the first
+and the last file that it wrote. The retention search runs ngspice 11 times for each sample and takes most of the
+time.
 
 .. list-table::
    :header-rows: 1
@@ -311,22 +312,23 @@ ngspice 11 times for each sample and takes most of the time.
      - CPU minutes
    * - hold
      - 240
-     - 1.3
-     - 5.1
+     - 1.2
+     - 4.8
    * - write
      - 240
-     - 0.7
-     - 2.9
+     - 0.6
+     - 2.5
    * - retention
      - 240
-     - 5.3
-     - 21.0
+     - 5.2
+     - 20.8
    * - leakage
      - 40
      - 0.5
      - 0.3
 
-The whole of ``.ci/run`` took 4 minutes 37 seconds and 27 CPU minutes, so it stays within 60 minutes on 2 cores.
+The whole of ``.ci/run`` took 4 minutes 29 seconds. The four benches add up to 28 CPU minutes, so the run stays within
+60 minutes on 2 cores.
 
 Known limits
 ------------
