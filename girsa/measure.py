@@ -95,10 +95,6 @@ def lobes(right, left):
     return found[1], found[-1]
 
 
-def snm(right, left):
-    return max(0.0, min(lobes(right, left)))
-
-
 def both_open(right, left):
     return min(lobes(right, left)) > 0
 

@@ -6,7 +6,7 @@ from girsa import measure
 from girsa.measure import MeasureError
 
 
-def _points(table):
+def points(table):
     return list(zip(measure.column(table, "v(xdut.q)"), measure.column(table, "v(xdut.qb)")))
 
 
@@ -18,10 +18,10 @@ def _held(table, high, name):
 
 
 def hold(folder):
-    right = _points(measure.read_table(folder / "right.txt"))
-    left = _points(measure.read_table(folder / "left.txt"))
+    right = points(measure.read_table(folder / "right.txt"))
+    left = points(measure.read_table(folder / "left.txt"))
     low, high = measure.lobes(right, left)
-    return {"lobe_q0_mv": low * 1e3, "lobe_q1_mv": high * 1e3, "snm_mv": max(0.0, min(low, high)) * 1e3}
+    return {"lobe_q0_mv": low * 1e3, "lobe_q1_mv": high * 1e3, "snm_mv": min(low, high) * 1e3}
 
 
 def trip(table, bitline):

@@ -1,9 +1,8 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from girsa import measure, spice
+from girsa import measure, post, spice
 from girsa.measure import MeasureError
 
 RESOLUTION = 0.005
@@ -29,19 +28,12 @@ def butterfly_deck(header, netlist, supply):
 
 def simulate(folder, header, netlist, supply, trial):
     place = folder / f"trial{trial}"
-    place.mkdir(parents=True, exist_ok=True)
-    deck = place / "butterfly.sp"
-    deck.write_text(butterfly_deck(header, netlist, supply))
-    environment = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in environment:
-        (place / ".spiceinit").write_text(spice.START)
-        environment["SPICE_USERINIT_DIR"] = str(place)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True, env=environment)
-    (place / "ngspice.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or spice.ERRORS.search(done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed at {supply:.4f} V; see {place / 'ngspice.out'}")
-    right = list(zip(*(measure.column(measure.read_table(place / "right.txt"), name) for name in ("v(xdut.q)", "v(xdut.qb)"))))
-    left = list(zip(*(measure.column(measure.read_table(place / "left.txt"), name) for name in ("v(xdut.q)", "v(xdut.qb)"))))
+    try:
+        spice.run(place, butterfly_deck(header, netlist, supply), "butterfly.sp")
+    except spice.SpiceError as error:
+        raise MeasureError(f"at {supply:.4f} V: {error}") from None
+    right = post.points(measure.read_table(place / "right.txt"))
+    left = post.points(measure.read_table(place / "left.txt"))
     if abs(max(point[1] for point in left) - supply) > supply * 0.01:
         raise MeasureError(f"the butterfly at {supply:.4f} V was not swept to that supply")
     return measure.both_open(right, left)

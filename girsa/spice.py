@@ -67,13 +67,16 @@ def header(name, temp=None, vdd=None, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, deck):
+def run(folder, deck, name="deck.sp"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(START)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    (folder / name).write_text(deck)
+    environment = dict(os.environ)
+    # keep a caller's start-up file, such as the one signoff gives its commands, and write our own otherwise
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(START)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, env=environment)
     text = done.stdout + done.stderr
     (folder / "ngspice.out").write_text(text)
     if done.returncode != 0 or ERRORS.search(text):

@@ -36,7 +36,6 @@ def test_step_inverters_give_the_known_square():
 def test_unequal_lobes_in_both_orders(right_threshold, left_threshold, expected):
     lobes = measure.lobes(step_right(right_threshold), step_left(left_threshold))
     assert lobes == pytest.approx(expected, abs=1e-5)
-    assert measure.snm(step_right(right_threshold), step_left(left_threshold)) == pytest.approx(min(expected), abs=1e-5)
 
 
 @pytest.mark.parametrize("gain, right_middle, left_middle", [(8.0, 0.5, 0.5), (5.0, 0.42, 0.55), (12.0, 0.6, 0.45)])
@@ -57,7 +56,6 @@ def test_monostable_butterfly_has_no_lobe():
     mirrored = [(qb, q) for q, qb in flat]
     assert measure.lobes(flat, mirrored) == (0.0, 0.0)
     assert not measure.both_open(flat, mirrored)
-    assert measure.snm(flat, mirrored) == 0.0
 
 
 def test_lobe_just_inside_and_just_past_the_rail():
