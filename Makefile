@@ -3,6 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 SIZING := design/sram10t.toml
 CONFIG := signoff/sram10t.toml
+CORES ?= $(shell nproc)
 PIP := $(BIN)/pip install --no-cache-dir --disable-pip-version-check -q
 
 .PHONY: all venv netlists layout report test pytest signoff clean
@@ -25,7 +26,7 @@ layout: venv
 	$(BIN)/girsa layout --sizing $(SIZING) --out build/gds
 
 report: netlists layout
-	signoff sim $(CONFIG) hold write retention leakage --corner tt --samples 0
+	signoff sim $(CONFIG) hold write retention leakage --corner tt --samples 0 -j $(CORES)
 
 test: pytest signoff
 
@@ -33,7 +34,7 @@ pytest: netlists layout
 	$(BIN)/pytest -q
 
 signoff: netlists layout
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(CORES)
 
 clean:
 	rm -rf build

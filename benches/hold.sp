@@ -29,10 +29,10 @@ let stop = supply + step / 2
 
 alter rq = 1e-3
 dc vq 0 $&stop $&step
-wrdata right.txt v(xdut.q) v(xdut.qb)
+wrdata right.txt v(vdd) v(xdut.q) v(xdut.qb)
 
 alter rq = 1e15
 alter rqb = 1e-3
 dc vqb 0 $&stop $&step
-wrdata left.txt v(xdut.q) v(xdut.qb)
+wrdata left.txt v(vdd) v(xdut.q) v(xdut.qb)
 .endc

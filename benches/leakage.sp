@@ -17,10 +17,10 @@ vrwl rwl 0 0
 set wr_vecnames
 set wr_singlescale
 op
-wrdata leak0.txt v(xdut.q) v(xdut.qb) i(vdd) i(vbl) i(vblb) i(vrbl)
+wrdata leak0.txt v(vdd) v(xdut.q) v(xdut.qb) i(vdd) i(vbl) i(vblb) i(vrbl)
 
 alterparam state=1
 reset
 op
-wrdata leak1.txt v(xdut.q) v(xdut.qb) i(vdd) i(vbl) i(vblb) i(vrbl)
+wrdata leak1.txt v(vdd) v(xdut.q) v(xdut.qb) i(vdd) i(vbl) i(vblb) i(vrbl)
 .endc

@@ -38,6 +38,10 @@ def main(argv=None):
     except sizing.SizingError as error:
         print(f"girsa: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        place = f"cannot write {error.filename}: " if error.filename else ""
+        print(f"girsa: {place}{error.strerror or error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -115,22 +115,56 @@ def first_crossing(sweep, first, second):
 
 
 def bisect(is_good, good, bad, resolution, steps):
-    """The good end of a bisection between a good and a bad value, to within resolution, in at most steps trials."""
-    if not is_good(good):
-        raise MeasureError(f"the search does not bracket: {good:g} is not good")
-    if is_good(bad):
-        raise MeasureError(f"the search does not bracket: {bad:g} is good")
+    """The good end of a bisection between a good and a bad value, to within resolution, in at most steps trials.
+
+    The ends are taken as given while the bisection moves away from them. An end that it never left is tried once at
+    the close, so a caller that found both ends by other means pays for neither, and a wrong bracket is still refused.
+    """
+    first_good, first_bad = good, bad
     for _ in range(steps):
         if abs(good - bad) <= resolution:
-            return good
+            break
         middle = (good + bad) / 2
         if is_good(middle):
             good = middle
         else:
             bad = middle
-    if abs(good - bad) <= resolution:
-        return good
-    raise MeasureError(f"the search did not reach {resolution:g} in {steps} steps")
+    if abs(good - bad) > resolution:
+        raise MeasureError(f"the search did not reach {resolution:g} in {steps} steps")
+    if good == first_good and not is_good(good):
+        raise MeasureError(f"the search does not bracket: {good:g} is not good")
+    if bad == first_bad and is_good(bad):
+        raise MeasureError(f"the search does not bracket: {bad:g} is good")
+    return good
+
+
+def descend(are_good, is_good, top, floor, step, resolution, steps, halvings):
+    """The lowest good value found going down from top: the first bad value of a sweep in equal steps from top to
+    floor, at most steps values, and then a bisection of the step above it in at most halvings trials.
+
+    are_good takes the list of sweep values and gives a verdict for each, lazily if it likes, as the search reads none
+    past the first bad one. Nothing below that value is looked at, so a bad window wider than a step is found wherever
+    it lies.
+    """
+    if not (step > 0 and top > floor):
+        raise MeasureError(f"no sweep from {top:g} down to {floor:g} in steps of {step:g}")
+    count = math.ceil(round((top - floor) / step, 9))
+    values = [top - k * step for k in range(count)] + [floor]
+    if len(values) > steps:
+        raise MeasureError(f"the sweep from {top:g} to {floor:g} in steps of {step:g} takes {len(values)} values, more than {steps}")
+
+    verdicts = iter(are_good(values))
+    above = None
+    for value in values:
+        verdict = next(verdicts, None)
+        if verdict is None:
+            raise MeasureError(f"the sweep gave no verdict for {value:g}")
+        if not verdict:
+            if above is None:
+                raise MeasureError(f"the sweep is bad already at its top, {top:g}")
+            return bisect(is_good, above, value, resolution, halvings)
+        above = value
+    raise MeasureError(f"the sweep is good all the way down to its floor, {floor:g}")
 
 
 def supply_current(currents):

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -5,49 +6,101 @@ from pathlib import Path
 from girsa import measure
 from girsa.measure import MeasureError
 
+# a sweep ends within this share of the supply from its rail, which covers the half step that hold.sp adds
+SWEEP_END = 0.01
+
 
 def points(table):
     return list(zip(measure.column(table, "v(xdut.q)"), measure.column(table, "v(xdut.qb)")))
 
 
-def _held(table, high, name):
-    q, qb = measure.column(table, "v(xdut.q)")[0], measure.column(table, "v(xdut.qb)")[0]
-    if (q > qb) != high:
-        raise MeasureError(f"{name}: the cell did not start with q {'high' if high else 'low'}")
-    return table
+def ran_at(table, name, supply=None):
+    """The supply that a table's deck ran at, from its v(vdd) column, checked against the supply it was meant for."""
+    levels = measure.column(table, "v(vdd)")
+    if max(levels) - min(levels) > 1e-6 * max(abs(level) for level in levels):
+        raise MeasureError(f"{name}: the supply moved during the run")
+    level = levels[0]
+    if level <= 0:
+        raise MeasureError(f"{name}: the supply is {level:g} V")
+    if supply is not None and abs(level - supply) > 1e-3 * supply:
+        raise MeasureError(f"{name}: ran at {level:g} V, not at the bench's {supply:g} V")
+    return level
 
 
-def hold(folder):
-    right = points(measure.read_table(folder / "right.txt"))
-    left = points(measure.read_table(folder / "left.txt"))
+def swept(table, name, node, start, stop):
+    """The values of a swept node, after a check that they run steadily from start to stop."""
+    values = measure.column(table, node)
+    span = abs(stop - start)
+    if abs(values[0] - start) > SWEEP_END * span or abs(values[-1] - stop) > SWEEP_END * span:
+        raise MeasureError(f"{name}: {node} runs from {values[0]:g} to {values[-1]:g} V, not from {start:g} to {stop:g} V")
+    sense = 1 if stop > start else -1
+    if any(sense * (after - before) < 0 for before, after in zip(values, values[1:])):
+        raise MeasureError(f"{name}: {node} turns back during its sweep")
+    return values
+
+
+def butterfly(folder, supply=None):
+    """Both transfer curves as (q, qb) points and the supply they ran at. Each forced node must run from 0 to that
+    supply, and both sweeps must have run at one supply."""
+    curves, levels = [], []
+    for name, forced in (("right.txt", "v(xdut.q)"), ("left.txt", "v(xdut.qb)")):
+        table = measure.read_table(folder / name)
+        level = ran_at(table, name, supply)
+        swept(table, name, forced, 0.0, level)
+        curves.append(points(table))
+        levels.append(level)
+    if abs(levels[0] - levels[1]) > 1e-3 * levels[0]:
+        raise MeasureError(f"right.txt ran at {levels[0]:g} V and left.txt at {levels[1]:g} V")
+    return curves[0], curves[1], levels[0]
+
+
+def hold(folder, supply=None):
+    right, left, _ = butterfly(folder, supply)
     low, high = measure.lobes(right, left)
     return {"lobe_q0_mv": low * 1e3, "lobe_q1_mv": high * 1e3, "snm_mv": min(low, high) * 1e3}
 
 
-def trip(table, bitline):
-    """Bitline level in percent of its start where q and qb first cross, which is 100 where the cell lost its state
-    before the bitline moved, and 0 where it never flipped."""
-    sweep = measure.column(table, f"v({bitline})")
-    q, qb = measure.column(table, "v(xdut.q)"), measure.column(table, "v(xdut.qb)")
-    if sweep[0] <= sweep[-1] or sweep[0] <= 0:
-        raise MeasureError(f"the sweep of {bitline} does not fall")
-    crossing = measure.first_crossing(sweep, q, qb)
-    return 0.0 if crossing is None else 100 * crossing / sweep[0]
+def holds(table, high):
+    return (measure.column(table, "v(xdut.q)")[0] > measure.column(table, "v(xdut.qb)")[0]) == high
 
 
-def write(folder):
-    to_zero = _held(measure.read_table(folder / "write0.txt"), True, "write0.txt")
-    to_one = _held(measure.read_table(folder / "write1.txt"), False, "write1.txt")
-    figures = {"trip0_pct": trip(to_zero, "bl"), "trip1_pct": trip(to_one, "blb")}
-    return figures | {"trip_pct": min(figures.values())}
+def trip(table, name, bitline, high, supply=None):
+    """Bitline level in percent of the supply where q and qb first cross, 0 where the cell never flips, and None where
+    the cell had already lost the value high before its bitline moved."""
+    level = ran_at(table, name, supply)
+    sweep = swept(table, name, f"v({bitline})", level, 0.0)
+    if not holds(table, high):
+        return None
+    crossing = measure.first_crossing(sweep, measure.column(table, "v(xdut.q)"), measure.column(table, "v(xdut.qb)"))
+    return 0.0 if crossing is None else 100 * crossing / level
 
 
-def leakage(folder):
+def write(folder, supply=None):
+    figures, early = {}, []
+    for name, bitline, high, figure in (("write0.txt", "bl", True, "trip0_pct"), ("write1.txt", "blb", False, "trip1_pct")):
+        found = trip(measure.read_table(folder / name), name, bitline, high, supply)
+        if found is None:
+            early.append(name)
+        else:
+            figures[figure] = found
+    if not figures:
+        raise MeasureError("both directions lost their value before the bitline moved, which no bistable cell does")
+    return figures | {"early_flips": len(early), "trip_pct": min(figures.values())}
+
+
+def leakage(folder, supply=None):
     figures = {}
     for state in (0, 1):
-        table = _held(measure.read_table(folder / f"leak{state}.txt"), bool(state), f"leak{state}.txt")
+        name = f"leak{state}.txt"
+        table = measure.read_table(folder / name)
+        ran_at(table, name, supply)
+        if not holds(table, bool(state)):
+            raise MeasureError(f"{name}: the cell did not hold q {'high' if state else 'low'}")
         currents = [measure.column(table, f"i({source})")[0] for source in ("vdd", "vbl", "vblb", "vrbl")]
-        figures[f"leak_q{state}_pa"] = measure.supply_current(currents) * 1e12
+        drawn = measure.supply_current(currents)
+        if drawn <= 0:
+            raise MeasureError(f"{name}: the cell gives {-drawn * 1e12:.4g} pA back to its sources, so a current has the wrong sign")
+        figures[f"leak_q{state}_pa"] = drawn * 1e12
     return figures | {"cell_pa": max(figures.values())}
 
 
@@ -59,8 +112,17 @@ def main(argv):
         print(f"usage: python3 -m girsa.post {'|'.join(BENCHES)} [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    supply = None
+    if "SIGNOFF_VDD" in os.environ:
+        try:
+            supply = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            supply = math.nan
+        if not (math.isfinite(supply) and supply > 0):
+            print(f"girsa.post {argv[0]}: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a supply in volts", file=sys.stderr)
+            return 2
     try:
-        figures = BENCHES[argv[0]](folder)
+        figures = BENCHES[argv[0]](folder, supply)
     except MeasureError as error:
         print(f"girsa.post {argv[0]}: {error}", file=sys.stderr)
         return 1

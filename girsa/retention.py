@@ -1,14 +1,20 @@
+import math
 import os
+import shutil
 import sys
+from functools import partial
 from pathlib import Path
 
 from girsa import measure, post, spice
 from girsa.measure import MeasureError
 
-RESOLUTION = 0.005
+STEP = 0.05
 FLOOR = 0.02
-STEPS = 12
+RESOLUTION = 0.005
+LEVELS = 50
+HALVINGS = 4
 POINTS = 200
+CHUNK = 8
 BUTTERFLY = Path(__file__).resolve().parent.parent / "benches" / "hold.sp"
 
 
@@ -26,28 +32,111 @@ def butterfly_deck(header, netlist, supply):
     ])
 
 
+def circuit():
+    """The lines of the butterfly bench before its control block, and the sources in them that sit at the supply."""
+    lines = BUTTERFLY.read_text().splitlines()[1:]
+    starts = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not starts:
+        raise MeasureError(f"{BUTTERFLY} has no .control block")
+    lines = lines[:starts[0]]
+    sources = [words[0] for words in map(str.split, lines) if words and words[0][0] in "vV" and words[-1] == "{vdd}"]
+    if not sources:
+        raise MeasureError(f"{BUTTERFLY} has no source at {{vdd}}")
+    return lines, sources
+
+
+def sweep_deck(header, netlist, supplies):
+    lines, sources = circuit()
+    return "\n".join([
+        f"retention sweep from {supplies[0]:.4f} to {supplies[-1]:.4f} V",
+        f".include {header}",
+        f".include {netlist}",
+        *lines,
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "let number = 0",
+        f"foreach supply {' '.join(f'{supply:.6f}' for supply in supplies)}",
+        "  let number = number + 1",
+        *(f"  alter {source} dc = $supply" for source in sources),
+        "  let step = $supply / points",
+        "  let stop = $supply + step / 2",
+        "",
+        "  alter rqb = 1e15",
+        "  alter rq = 1e-3",
+        "  dc vq 0 $&stop $&step",
+        "  wrdata step{$&number}/right.txt v(vdd) v(xdut.q) v(xdut.qb)",
+        "",
+        "  alter rq = 1e15",
+        "  alter rqb = 1e-3",
+        "  dc vqb 0 $&stop $&step",
+        "  wrdata step{$&number}/left.txt v(vdd) v(xdut.q) v(xdut.qb)",
+        "end",
+        ".endc",
+        f".param vdd={supplies[0]:.6f} points={POINTS}",
+        ".end",
+        "",
+    ])
+
+
+def failure(place, error):
+    """One line on a failed ngspice run, with the first error that its log names."""
+    log = place / "ngspice.out"
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    found = next((line for line in lines if spice.ERRORS.search(line)), None)
+    return " ".join((str(error) if found is None else f"ngspice failed in {place}: {found}").split())
+
+
+def opened(place, supply):
+    try:
+        right, left, _ = post.butterfly(place, supply)
+        return measure.both_open(right, left)
+    except MeasureError as error:
+        raise MeasureError(f"{place} at {supply:.4f} V: {error}") from None
+
+
+def sweep(folder, header, netlist, supplies, runs=None):
+    """Verdicts for the supplies in order, from one ngspice run for each CHUNK of them, run only as they are read."""
+    for first in range(0, len(supplies), CHUNK):
+        chunk = supplies[first:first + CHUNK]
+        place = folder / f"sweep{first // CHUNK + 1}"
+        shutil.rmtree(place, ignore_errors=True)
+        for number in range(1, len(chunk) + 1):
+            (place / f"step{number}").mkdir(parents=True)
+        if runs is not None:
+            runs.append(place)
+        try:
+            spice.run(place, sweep_deck(header, netlist, chunk), "sweep.sp")
+        except spice.SpiceError as error:
+            raise MeasureError(failure(place, error)) from None
+        for number, supply in enumerate(chunk, 1):
+            yield opened(place / f"step{number}", supply)
+
+
 def simulate(folder, header, netlist, supply, trial):
     place = folder / f"trial{trial}"
+    shutil.rmtree(place, ignore_errors=True)
     try:
         spice.run(place, butterfly_deck(header, netlist, supply), "butterfly.sp")
     except spice.SpiceError as error:
-        raise MeasureError(f"at {supply:.4f} V: {error}") from None
-    right = post.points(measure.read_table(place / "right.txt"))
-    left = post.points(measure.read_table(place / "left.txt"))
-    if abs(max(point[1] for point in left) - supply) > supply * 0.01:
-        raise MeasureError(f"the butterfly at {supply:.4f} V was not swept to that supply")
-    return measure.both_open(right, left)
+        raise MeasureError(f"trial at {supply:.4f} V: {failure(place, error)}") from None
+    return opened(place, supply)
 
 
 def retention(folder, header, netlist, vdd):
-    trials = []
+    """The lowest supply found with both lobes open, and the number of ngspice runs that it took."""
+    trials, sweeps = [], []
 
     def is_open(supply):
         trials.append(supply)
         return simulate(folder, header, netlist, supply, len(trials))
 
-    lowest = measure.bisect(is_open, vdd, FLOOR, RESOLUTION, STEPS)
-    return lowest, len(trials)
+    are_open = partial(sweep, folder, header, netlist, runs=sweeps)
+    try:
+        lowest = measure.descend(are_open, is_open, vdd, FLOOR, STEP, RESOLUTION, LEVELS, HALVINGS)
+    except MeasureError as error:
+        raise MeasureError(f"searching down from {vdd:g} V for a closed lobe: {error}") from None
+    return lowest, len(sweeps) + len(trials)
 
 
 def main():
@@ -57,12 +146,15 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"girsa.retention: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})", file=sys.stderr)
         return 2
+    if not (math.isfinite(vdd) and vdd > 0):
+        print(f"girsa.retention: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a supply in volts", file=sys.stderr)
+        return 2
     try:
-        lowest, trials = retention(folder, header, netlist, vdd)
-    except MeasureError as error:
+        lowest, runs = retention(folder, header, netlist, vdd)
+    except (MeasureError, OSError) as error:
         print(f"girsa.retention: {error}", file=sys.stderr)
         return 1
-    print(f"trials = {trials}")
+    print(f"runs = {runs}")
     print(f"drv_mv = {lowest * 1e3:.6g}")
     return 0
 

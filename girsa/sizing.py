@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -6,7 +7,9 @@ from girsa import cell
 
 GRID = 0.005
 MIN_WIDTH = 0.42
+MAX_WIDTH = 1.68
 MIN_LENGTH = 0.15
+MAX_LENGTH = 1.0
 
 
 class SizingError(Exception):
@@ -19,35 +22,64 @@ class Size:
     l: float
 
 
-def on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
+def nm(microns):
+    return int(round(microns * 1000))
+
+
+def read(path):
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such sizing file") from None
+    except IsADirectoryError:
+        raise SizingError(f"{path}: a folder, not a sizing file") from None
+    except UnicodeDecodeError:
+        raise SizingError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def dimension(path, name, key, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{path}: {name} {key} must be a number in um")
+    if isinstance(value, float) and not math.isfinite(value):
+        raise SizingError(f"{path}: {name} {key} is {value}, not a finite number")
+
+    # compare before any conversion, as TOML integers have no size limit
+    if value < low:
+        raise SizingError(f"{path}: {name} {key} = {value} um is below {low} um, which the models do not cover")
+    if value > high:
+        raise SizingError(f"{path}: {name} {key} = {value} um is above {high} um, the largest size GIRSA accepts")
+
+    nanometres = nm(value)
+    if abs(value * 1000 - nanometres) > 1e-6 or nanometres % nm(GRID):
+        raise SizingError(f"{path}: {name} {key} = {value} um is off the {GRID} um grid")
+    return nanometres / 1000
 
 
 def load(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such sizing file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    table = read(path)
     if table.get("cell") != cell.NAME:
         raise SizingError(f"{path}: cell must be {cell.NAME}")
     given = table.get("device", {})
+    if not isinstance(given, dict):
+        raise SizingError(f"{path}: device must be a table of the cell's devices")
     wanted = [one.name for one in cell.DEVICES]
     if unknown := sorted(set(given) - set(wanted)):
         raise SizingError(f"{path}: no device {', '.join(unknown)} in {cell.NAME}")
     if missing := [name for name in wanted if name not in given]:
         raise SizingError(f"{path}: no size for {', '.join(missing)}")
+
     sizes = {}
     for name in wanted:
         entry = given[name]
-        if set(entry) != {"w", "l"} or not all(isinstance(entry[key], (int, float)) for key in ("w", "l")):
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: {name} needs a table of w and l in um")
+        if set(entry) != {"w", "l"}:
             raise SizingError(f"{path}: {name} needs w and l in um, and nothing else")
-        size = Size(float(entry["w"]), float(entry["l"]))
-        if size.w < MIN_WIDTH - 1e-9 or size.l < MIN_LENGTH - 1e-9:
-            raise SizingError(f"{path}: {name} is below {MIN_WIDTH} um by {MIN_LENGTH} um, which the models do not cover")
-        if not (on_grid(size.w) and on_grid(size.l)):
-            raise SizingError(f"{path}: {name} is off the {GRID} um grid")
-        sizes[name] = size
+        sizes[name] = Size(dimension(path, name, "w", entry["w"], MIN_WIDTH, MAX_WIDTH),
+                           dimension(path, name, "l", entry["l"], MIN_LENGTH, MAX_LENGTH))
     return sizes

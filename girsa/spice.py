@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sram10t.limits.toml"
+CONFIG = ROOT / "signoff" / "sram10t.toml"
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector")
 START = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -15,8 +16,10 @@ class SpiceError(Exception):
 
 
 def corners():
-    table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    entries = []
+    for path in (LIMITS, CONFIG):
+        entries += tomllib.loads(path.read_text()).get("corner", [])
+    return {entry["name"]: entry for entry in entries}
 
 
 def corner(name):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from girsa import measure, post
+from girsa import measure
 from girsa.measure import MeasureError
 from squares import lobe_of_q_high, tanh_inverter
 
@@ -93,6 +93,107 @@ def test_bisection_reaches_its_resolution_and_refuses_no_bracket():
     assert measure.bisect(lambda v: v >= 0.3141, 1.8, 0.02, 0.005, 9) <= 0.3141 + 0.005
 
 
+def test_bisection_tries_an_end_only_when_it_never_left_it():
+    tried = []
+
+    def holds(threshold):
+        def is_good(value):
+            tried.append(value)
+            return value >= threshold
+        return is_good
+
+    found = measure.bisect(holds(0.3141), 0.35, 0.3, 0.005, 4)
+    assert 0.3141 <= found <= 0.3141 + 0.005
+    assert len(tried) == 4 and 0.35 not in tried and 0.3 not in tried
+
+    tried.clear()
+    assert measure.bisect(holds(0.349), 0.35, 0.3, 0.005, 4) == 0.35
+    assert len(tried) == 5 and tried[-1] == 0.35
+
+
+TOP, FLOOR, STEP, RESOLUTION, LEVELS, HALVINGS = 1.8, 0.02, 0.05, 0.005, 37, 4
+
+
+def holds_above(threshold):
+    return lambda supply: supply >= threshold
+
+
+def holds_outside_window(supply):
+    return supply >= 0.2 and not 0.5 < supply < 0.9
+
+
+def search(is_good, sweep=None, top=TOP, levels=LEVELS, halvings=HALVINGS):
+    """The search's answer, the values it swept and the values it tried one at a time."""
+    swept, tried = [], []
+
+    def are_good(values):
+        swept.extend(values)
+        return map(sweep or is_good, values)
+
+    def trial(value):
+        tried.append(value)
+        return is_good(value)
+
+    found = measure.descend(are_good, trial, top, FLOOR, STEP, RESOLUTION, levels, halvings)
+    return found, swept, tried
+
+
+@pytest.mark.parametrize("top, threshold", [(1.8, 0.3141), (1.8, 0.35), (1.8, 1.76), (1.8, 0.03), (1.62, 0.4417), (1.98, 0.1234)])
+def test_descent_reports_the_good_end_within_resolution(top, threshold):
+    found, swept, tried = search(holds_above(threshold), top=top, levels=41)
+    assert threshold <= found <= threshold + RESOLUTION
+    assert found in swept + tried
+    assert swept[0] == top and swept[-1] == FLOOR
+    assert all(before - after == pytest.approx(STEP) for before, after in zip(swept[:-2], swept[1:-1]))
+    assert 0 < swept[-2] - swept[-1] <= STEP + 1e-9
+
+
+def test_descent_finds_a_closed_window_that_bisection_misses():
+    found, _, _ = search(holds_outside_window)
+    assert 0.9 <= found <= 0.9 + RESOLUTION
+    assert measure.bisect(holds_outside_window, TOP, FLOOR, RESOLUTION, 12) < 0.5
+
+
+def test_descent_refuses_a_cell_bad_at_the_top():
+    with pytest.raises(MeasureError, match="bad already at its top, 1.8"):
+        search(lambda supply: False)
+
+
+def test_descent_refuses_a_cell_that_never_turns_bad():
+    with pytest.raises(MeasureError, match="good all the way down to its floor, 0.02"):
+        search(lambda supply: True)
+
+
+def test_descent_just_inside_and_just_past_its_counts():
+    assert search(holds_above(0.3141))[0] >= 0.3141
+    with pytest.raises(MeasureError, match="37 values, more than 36"):
+        search(holds_above(0.3141), levels=LEVELS - 1)
+    with pytest.raises(MeasureError, match="did not reach 0.005 in 3 steps"):
+        search(holds_above(0.3141), halvings=HALVINGS - 1)
+
+
+def test_descent_refuses_trials_that_disagree_with_the_sweep():
+    with pytest.raises(MeasureError, match="does not bracket: 0.3 is good"):
+        search(holds_above(0.2), sweep=holds_above(0.32))
+    with pytest.raises(MeasureError, match="does not bracket: 0.35 is not good"):
+        search(holds_above(0.4), sweep=holds_above(0.32))
+
+
+def test_descent_refuses_a_sweep_that_stops_short():
+    with pytest.raises(MeasureError, match="no verdict for 1.65"):
+        measure.descend(lambda values: [True] * 3, holds_above(0.3), TOP, FLOOR, STEP, RESOLUTION, LEVELS, HALVINGS)
+
+
+def test_descent_reads_no_verdict_past_the_first_bad_value():
+    def are_good(values):
+        for value in values:
+            yield value >= 0.3141
+            assert value >= 0.3141, "the search read on past a bad value"
+
+    found = measure.descend(are_good, holds_above(0.3141), TOP, FLOOR, STEP, RESOLUTION, LEVELS, HALVINGS)
+    assert 0.3141 <= found <= 0.3141 + RESOLUTION
+
+
 def test_supply_current_sums_into_the_cell():
     assert measure.supply_current([-20e-12, -2e-12, 1e-12, -3e-12]) == pytest.approx(24e-12)
     with pytest.raises(MeasureError):
@@ -109,88 +210,4 @@ def test_table_reading_fails_on_bad_files(tmp_path):
     with pytest.raises(MeasureError, match="no rows"):
         measure.read_table(CASES / "header_only.txt")
     with pytest.raises(MeasureError, match="no column"):
-        measure.column(measure.read_table(CASES / "write0.txt"), "v(xdut.x)")
-
-
-def _write(folder, name, header, rows):
-    (folder / name).write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
-
-
-def _leakage_files(folder, q0, q1):
-    names = ["v-sweep", "v(xdut.q)", "v(xdut.qb)", "i(vdd)", "i(vbl)", "i(vblb)", "i(vrbl)"]
-    _write(folder, "leak0.txt", names, [[0, 0.0, 1.8, -q0 * 0.7, -q0 * 0.1, -q0 * 0.1, -q0 * 0.1]])
-    _write(folder, "leak1.txt", names, [[0, 1.8, 0.0, -q1 * 0.7, -q1 * 0.1, -q1 * 0.1, -q1 * 0.1]])
-
-
-@pytest.mark.parametrize("q0, q1", [(30e-12, 20e-12), (20e-12, 30e-12)])
-def test_leakage_takes_the_worse_state_in_both_orders(tmp_path, q0, q1):
-    _leakage_files(tmp_path, q0, q1)
-    figures = post.leakage(tmp_path)
-    assert figures["cell_pa"] == pytest.approx(30.0)
-    assert figures["leak_q0_pa"] == pytest.approx(q0 * 1e12)
-
-
-def test_leakage_refuses_a_cell_in_the_wrong_state(tmp_path):
-    _leakage_files(tmp_path, 30e-12, 20e-12)
-    (tmp_path / "leak1.txt").write_text((tmp_path / "leak0.txt").read_text())
-    with pytest.raises(MeasureError, match="q high"):
-        post.leakage(tmp_path)
-
-
-def _write_files(folder, zero_at, one_at, supply=1.8, points=181):
-    for name, bitline, level, start_high in (("write0.txt", "v(bl)", zero_at, True), ("write1.txt", "v(blb)", one_at, False)):
-        rows = []
-        for i in range(points):
-            swept = supply * (1 - i / (points - 1))
-            flipped = level is not None and swept < level
-            high = start_high != flipped
-            rows.append([swept, swept, supply if high else 0.1, 0.1 if high else supply])
-        _write(folder, name, ["v-sweep", bitline, "v(xdut.q)", "v(xdut.qb)"], rows)
-
-
-@pytest.mark.parametrize("zero_at, one_at", [(0.72, 0.54), (0.54, 0.72)])
-def test_write_trip_takes_the_worse_direction_in_both_orders(tmp_path, zero_at, one_at):
-    _write_files(tmp_path, zero_at, one_at)
-    figures = post.write(tmp_path)
-    assert figures["trip_pct"] == pytest.approx(30.0, abs=0.6)
-    assert figures["trip0_pct"] == pytest.approx(100 * zero_at / 1.8, abs=0.6)
-
-
-def test_write_trip_is_zero_when_the_cell_never_flips(tmp_path):
-    _write_files(tmp_path, 0.72, None)
-    assert post.write(tmp_path)["trip_pct"] == 0.0
-
-
-def test_write_trip_is_full_when_the_state_is_lost_before_the_bitline_moves(tmp_path):
-    _write_files(tmp_path, 0.72, 0.54)
-    lines = (tmp_path / "write0.txt").read_text().splitlines()
-    lost = "1.800000000e+00 1.800000000e+00 1.000000000e-01 1.800000000e+00"
-    (tmp_path / "write0.txt").write_text("\n".join([lines[0], lines[1], lost, *lines[2:]]) + "\n")
-    figures = post.write(tmp_path)
-    assert figures["trip0_pct"] == pytest.approx(100.0)
-    assert figures["trip_pct"] == pytest.approx(30.0, abs=0.6)
-
-
-def test_write_trip_refuses_a_cell_that_starts_in_the_wrong_state(tmp_path):
-    _write_files(tmp_path, 0.72, 0.54)
-    (tmp_path / "write1.txt").write_text((tmp_path / "write0.txt").read_text().replace("v(bl)", "v(blb)"))
-    with pytest.raises(MeasureError, match="q low"):
-        post.write(tmp_path)
-
-
-def test_write_trip_from_a_real_sweep():
-    figures = post.write(CASES)
-    for name, bitline, high in (("write0.txt", "v(bl)", True), ("write1.txt", "v(blb)", False)):
-        table = measure.read_table(CASES / name)
-        rows = list(zip(table[bitline], table["v(xdut.q)"], table["v(xdut.qb)"]))
-        flipped = next(i for i, (_, q, qb) in enumerate(rows) if (q > qb) != high)
-        level = figures[f"trip{int(not high)}_pct"] / 100 * rows[0][0]
-        assert rows[flipped][0] <= level <= rows[flipped - 1][0]
-    assert figures["trip_pct"] == min(figures["trip0_pct"], figures["trip1_pct"])
-
-
-def test_post_fails_on_missing_files(tmp_path, capsys):
-    for bench in ("hold", "write", "leakage"):
-        assert post.main([bench, str(tmp_path)]) == 1
-    assert post.main(["absent"]) == 2
-    assert "= " not in capsys.readouterr().out
+        measure.column(measure.read_table(CASES / "write_sweep" / "write0.txt"), "v(xdut.x)")

@@ -4,10 +4,8 @@ import klayout.db as db
 
 from girsa import cell
 from girsa.layout import rules
-
-
-def nm(microns):
-    return int(round(microns * 1000))
+from girsa.netlist import replace_file
+from girsa.sizing import nm
 
 
 def down(value):
@@ -423,8 +421,6 @@ def draw(sizes):
 
 
 def write(sizes, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell.NAME}.gds"
-    draw(sizes).write(str(path))
-    return path
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    return replace_file(Path(folder) / f"{cell.NAME}.gds", draw(sizes).write_bytes(options))

@@ -1,0 +1,3 @@
+.subckt other_cell A B
+r1 A B 1k
+.ends

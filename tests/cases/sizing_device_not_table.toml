@@ -1,0 +1,3 @@
+# test case: device given as a number instead of a table
+cell = "sram10t_cell"
+device = 3

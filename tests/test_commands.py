@@ -1,0 +1,75 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUTS = [("netlist", "sram10t_cell.spice"), ("layout", "sram10t_cell.gds")]
+
+
+def girsa(*words):
+    return subprocess.run([sys.executable, "-m", "girsa", *words], cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def refused(run, message):
+    assert run.returncode == 2, run.stderr
+    assert run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1, run.stderr
+    assert run.stderr.startswith("girsa: ")
+    assert message in run.stderr
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+@pytest.mark.parametrize("case, message", [
+    ("tests/cases/sizing_absent.toml", "no such sizing file"),
+    ("tests/cases/sizing_garbled.toml", "Expected ']'"),
+    ("tests/cases/sizing_other_cell.toml", "cell must be sram10t_cell"),
+    ("tests/cases/sizing_unknown_device.toml", "no device MXX"),
+    ("tests/cases/sizing_missing_device.toml", "no size for MRA"),
+    ("tests/cases/sizing_off_grid.toml", "MRS w = 0.421 um is off the 0.005 um grid"),
+    ("tests/cases/sizing_too_narrow.toml", "MAL w = 0.36 um is below 0.42 um"),
+    ("tests/cases/sizing_too_wide.toml", "MRS w = 1000.005 um is above 1.68 um"),
+    ("tests/cases/sizing_boolean_width.toml", "MRS w must be a number in um"),
+    ("tests/cases/sizing_nan_width.toml", "MRS w is nan, not a finite number"),
+    ("tests/cases/sizing_infinite_length.toml", "MRS l is inf, not a finite number"),
+    ("tests/cases/sizing_entry_not_table.toml", "MRS needs a table of w and l in um"),
+    ("tests/cases/sizing_device_not_table.toml", "device must be a table"),
+    ("tests/cases/sizing_binary.toml", "not a text file"),
+    ("tests/cases", "a folder, not a sizing file"),
+])
+def test_a_bad_sizing_writes_nothing(tmp_path, command, case, message):
+    out = tmp_path / "out"
+    refused(girsa(command, "--sizing", case, "--out", str(out)), f"girsa: {case}: {message}")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command, name", OUTPUTS)
+def test_commands_write_the_cell(tmp_path, command, name):
+    run = girsa(command, "--out", str(tmp_path))
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    assert run.stdout == f"wrote {tmp_path / name}\n"
+    assert [path.name for path in tmp_path.iterdir()] == [name]
+
+
+@pytest.mark.parametrize("folder", ["out", "out/cells"])
+@pytest.mark.parametrize("command, name", OUTPUTS)
+def test_a_file_where_the_folder_should_be(tmp_path, command, name, folder):
+    blocker = tmp_path / "out"
+    blocker.write_text("kept\n")
+    out = tmp_path / folder
+    run = girsa(command, "--out", str(out))
+    refused(run, f"girsa: cannot write {out / name}: Not a directory")
+    assert list(tmp_path.iterdir()) == [blocker]
+    assert blocker.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("command, name", OUTPUTS)
+def test_a_folder_at_the_output_name(tmp_path, command, name):
+    out = tmp_path / "out"
+    (out / name).mkdir(parents=True)
+    run = girsa(command, "--out", str(out))
+    refused(run, f"girsa: cannot write {out / name}: Is a directory")
+    assert list(out.iterdir()) == [out / name]
+    assert list((out / name).iterdir()) == []

@@ -4,6 +4,17 @@ GIRSA sizes SRAM cells for SKY130, writes their netlists and draws their layouts
 
 ## Fresh machine
 
+The project needs the following on the machine:
+
+| prerequisite | used for |
+|---|---|
+| Python 3.11 with the venv module | GIRSA and its tests, in the virtual environment .venv |
+| GNU make | the build |
+| ngspice | every simulation |
+| Magic, Netgen and KLayout | DRC, LVS and extraction inside `signoff` |
+| `signoff` | the project's sign-off command |
+| the SKY130 PDK under PDK_ROOT | models and rules |
+
 Two commands build and check everything:
 
 | command | what it does |
@@ -11,7 +22,7 @@ Two commands build and check everything:
 | `make` | creates the virtual environment .venv from requirements.txt, writes the netlist and the layout from design/sram10t.toml into build/, and prints the cell's simulated figures at the typical corner |
 | `make test` | runs the pytest suite and then `signoff run signoff/sram10t.toml`, the whole sign-off that CI runs |
 
-The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The SKY130 PDK is found through PDK_ROOT. Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
+Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set (`make test CORES=2`). Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
 
 ## GIRSA commands
 
