@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-Each finding of the first design review of "sram10t and GIRSA architecture", and each case of the second review,
-has one row. A row names the part that carries the fix and the test or run that covers it. Where that part is not
+Each finding of the first design review of "sram10t and GIRSA architecture", each case of the second review and each
+finding of the review of the bit cell has one row. A row names the part that carries the fix and the test or run that covers it. Where that part is not
 built yet, the row says so, and the item stays on the pending list in signoff/pending until it is.
 
 First review
@@ -67,8 +67,8 @@ First review
      - The CI budget was estimated from runs that load the kit through its combined library file.
      - high
      - The budget is kept as runs times measured seconds.
-     - The sign-off run of ``.ci/run`` on commit 5c296cf measured the four cell rows at 28 CPU minutes, listed in
-       "sram10t bit cell", section Run time. The pattern runs of the macro are not timed yet.
+     - The sign-off run of ``.ci/run`` on commit f63702d measured the cell rows and the two crossing rows at 58 CPU
+       minutes, listed in "sram10t bit cell", section Run time. The pattern runs of the macro are not timed yet.
 
 Second review
 -------------
@@ -115,3 +115,119 @@ on the schematic.
      - Q holds until the next rise of SAE, through a holding latch after each sense amplifier. The own row held_q
        samples Q after SAE has fallen and the next precharge has started.
      - Not built yet: the row is pending until the macro exists.
+
+Review of the bit cell
+----------------------
+
+The review of the drawn cell ran its shortest benches at the PDK's skewed corners and fed hand-written inputs to the
+measurements and to the sizing reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - No row can see a shorted tail, because every row runs with both tails on.
+     - high
+     - The own row assisted_write holds the rise of the write trip that the open tail gives, at least 20 points of
+       VDD, over 40 samples at every corner, -40 C and 125 C.
+     - The row is in the sign-off configuration and pending until its bench exists. The tail_short fault comes with it.
+   * - 11
+     - At fs and 1.62 V the cell's write trip fell to 18.3 % of VDD, and its retention voltage reached 698.1 mV.
+     - high
+     - The corners sf and fs at 1.62 V are in the sign-off configuration, with the own rows crossing_fs_write and
+       crossing_fs_retention at the limits of write_trip and retention, 40 samples each at -40 C and 125 C. The
+       refinement sizes against both.
+     - The sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit f63702d. crossing_fs_write is missed with
+       18.8 % at fs and 125 C, 3 of 80 samples below 20 %, and stays pending. crossing_fs_retention is met with
+       698.1 mV at fs and 125 C.
+   * - 12
+     - Garbled simulation output gave plausible figures and exit 0.
+     - high
+     - Every measurement checks its tables against the run's supply and sweep, as listed in "sram10t bit cell",
+       section Checks on the simulator output. The retention search sweeps down before it bisects, the write bench is
+       a DC sweep, and sizes are written exactly as drawn.
+     - The probe cases below, the write bench comparison and the retention comparison.
+
+Probe cases
+~~~~~~~~~~~
+
+Each input of the probe is now a case under tests/cases/ or a test that builds its input. The messages below are those
+of the commands run on the cases at commit f63702d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Input
+     - Result now
+     - Test
+   * - hold, one sweep stopped at half the supply
+     - exit 1, "right.txt: v(xdut.q) runs from 0 to 0.9 V, not from 0 to 1.8 V"
+     - hold_half_sweep in tests/test_post.py
+   * - hold, one sweep run at half the supply
+     - exit 1, "right.txt ran at 0.9 V and left.txt at 1.8 V", or "right.txt: ran at 0.9 V, not at the bench's
+       1.8 V" when the run's supply is given
+     - hold_half_supply in tests/test_post.py
+   * - leakage, every source current of the wrong sign
+     - exit 1, "leak0.txt: the cell gives 24.5 pA back to its sources, so a current has the wrong sign"
+     - leakage_wrong_sign in tests/test_post.py
+   * - leakage, one state of the wrong sign
+     - exit 1, the same message for leak1.txt
+     - leakage_one_wrong_sign in tests/test_post.py
+   * - write, both directions flipping before their bitline moves
+     - exit 1, "both directions lost their value before the bitline moved, which no bistable cell does"
+     - write_both_early in tests/test_post.py, and write_one_early for one direction, which gives early_flips = 1
+       and the other direction's trip
+   * - retention, a cell that loses its state between 0.5 and 0.9 V
+     - 901.25 mV, the top of the band, in 6 ngspice runs
+     - retention_window_cell.spice in tests/test_retention.py
+   * - netlist, a width of 1000.005 um
+     - exit 2, "MRS w = 1000.005 um is above 1.68 um, the largest size GIRSA accepts". Sizes within the range, such
+       as 0.835 um, are printed as drawn.
+     - sizing_too_wide and sizing_off_round in tests/test_netlist.py
+   * - sizing, w = true
+     - exit 2, "MRS w must be a number in um"
+     - sizing_boolean_width
+   * - sizing, a NaN or infinite size, a device entry that is not a table, a folder or a binary file
+     - exit 2, "MRS w is nan, not a finite number", "MRS l is inf, not a finite number", "MRS needs a table of w and
+       l in um", "device must be a table of the cell's devices", "a folder, not a sizing file", "not a text file"
+     - sizing_nan_width, sizing_infinite_length, sizing_entry_not_table, sizing_device_not_table and sizing_binary
+       in tests/test_netlist.py and tests/test_commands.py
+   * - layout and netlist, an --out that is a file, or a folder at the output file's name
+     - exit 2, "cannot write PATH/sram10t_cell.spice: Not a directory" or "Is a directory", and the same for the GDS
+     - tests/test_commands.py
+
+Write bench
+~~~~~~~~~~~
+
+The former write bench lowered the bitline in a 200 ns ramp. On the sizing of tests/cases/long_devices.toml, with every
+length at 1 um, the bench of commit f3ff095 was run on the schematic at ss, 1.62 V and -40 C with its ramp set to 200 ns,
+400 ns, 800 ns and 2 us, and its transient lengthened to match. The write trip on BL read 41.13, 42.57, 43.61 and 44.51 %. Doubling the ramp moved it by 1.44
+points, far more than the 0.5 % that a static figure allows. The bench is now a DC sweep from the held state. On the
+same sizing it reads 45.62 % in both directions, and tests/test_write_static.py holds it against bitline steps 1 % of
+VDD either side of the trip, each held for 3 us. The cell keeps its value above and flips below in both directions.
+
+Retention search
+~~~~~~~~~~~~~~~~
+
+The former search bisected between VDD and 20 mV and so assumed that the cell holds at every supply above its
+answer. The new search steps down and bisects only inside the step where a lobe first closes. The former search was
+run with ``signoff sim signoff/sram10t.toml retention -j 8`` at commit f3ff095 with the present sign-off
+configuration, and the new one in the sign-off run of
+``.ci/run`` on a clean clone of commit f63702d, both on the extracted cell over the 320 samples of the rows retention
+and crossing_fs_retention. The two figures of each sample differ by -3.36 to 2.97 mV, within the resolution of either
+search. Both give a worst of 520 mV at ss and 125 C and 698.125 mV at fs and 125 C, both for sample 15. The new
+search takes 7 to 10 ngspice runs for each sample in place of 11, but steps through more supplies. Timed from the
+files that each sample wrote, it spent 42.8 CPU minutes on the 320 samples, against 24.6 for the former search in its
+own run.
+
+A first version of the search drew each butterfly with 50 points. In the same 320 samples it gave figures up to
+10.6 mV below the former search. For sample 8 at tt and 125 C it found both lobes open at 287.5 mV, where the former
+search had found 291.2 mV closed. Single butterflies of that sample at 287.5 mV showed lobes of 0.03 mV and of less
+than 0.01 mV with 50 points, and a closed lobe with 200 and with 1000 points, so the coarse curves drew a false lobe. The search now uses 200 points.

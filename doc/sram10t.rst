@@ -12,6 +12,8 @@ Devices
 -------
 
 The sizes come from design/sram10t.toml, in um. The first sizing uses the smallest device of the models everywhere.
+GIRSA accepts widths from 0.42 to 1.68 um and lengths from 0.15 to 1 um, on the 0.005 um grid of the layout, and refuses
+any other size with a one-line message. The netlist gives each size exactly as the layout draws it.
 
 .. list-table::
    :header-rows: 1
@@ -213,17 +215,44 @@ samples of the specification. Every bench runs both stored values and reports th
        Seevinck's rotated axes by girsa.measure. A lobe that is not closed by two crossings counts as 0.
    * - write.trip_pct
      - benches/write.sp
-     - WL high and both tails on. From a held state, the bitline on the side that holds 1 falls from VDD to 0 in
-       200 ns, slowly enough to be static, while the other bitline stays at VDD. The figure is the bitline level at
-       which Q and QB first cross, in percent of VDD, for the worse direction. It is 0 where the cell does not flip.
+     - WL high and both tails on. A DC sweep starts from the held state and lowers the bitline on the side that holds 1
+       from VDD to 0 in 1000 steps, while the other bitline stays at VDD. The figure is the bitline level at which Q and
+       QB first cross, in percent of VDD, for the worse direction. It is 0 where the cell does not flip.
+   * - write.early_flips
+     - benches/write.sp
+     - The number of directions, 0 or 1, in which the cell has lost its value at the first point of the sweep, before
+       the bitline moves. Such a direction gives no trip, and write.trip_pct is the other direction's.
    * - retention.drv_mv
-     - girsa.retention, running benches/hold.sp
-     - The supply of the hold butterfly is bisected between VDD and 20 mV to a resolution of 5 mV. The figure is the
-       lowest supply at which both lobes are open, the upper end of the last interval.
+     - girsa.retention, running the circuit of benches/hold.sp
+     - The supply of the hold butterfly steps down from VDD in steps of 50 mV to 20 mV, eight steps to an ngspice run,
+       and stops at the first step at which a lobe is closed. Four halvings of the step above it give a resolution of
+       3.125 mV. The figure is the lowest supply found with both lobes open, the upper end of the last interval.
    * - leakage.cell_pa
      - benches/leakage.sp
      - Hold mode with BL, BLB and RBL at VDD. The figure is the sum of the currents drawn from VDD and the three bitline
        sources, for the worse stored value.
+
+The search for the retention voltage does not assume that the cell holds at every supply above its answer. A cell
+that loses its state over a band of supplies wider than one step is caught at the top of that band.
+
+Each butterfly has 200 points at every supply. Coarser curves drew false lobes of a few microvolts near the edge,
+where the interpolation between points leaves a gap between the two curves.
+
+Checks on the simulator output
+------------------------------
+
+The measurements refuse output that no working run of the bench can give. Each of the following ends in a one-line
+message on standard error and a non-zero exit, and no figure is printed:
+
+* a table that is missing, empty, short of a column or holding a value that is not a number
+* a supply, read from the v(vdd) column, that moves during the run or differs from the supply of the run
+* two sweeps of one butterfly run at different supplies
+* a forced node or a bitline that does not run from one rail to the other within 1 % of the supply, or turns back
+* a stored state whose summed current flows back into the sources
+* a write in which both directions have lost their value at the first point, which no bistable cell does
+* a retention search with a closed lobe already at VDD, with both lobes open down to 20 mV, or with a bisection that
+  does not bracket the edge
+* a failed ngspice run, named by the first error in its log
 
 Layout
 ------
@@ -256,9 +285,11 @@ edge. A mirrored 2x2 array is checked with the PDK's KLayout rules in the tests.
 Results
 -------
 
-The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit 5c296cf. Every
-figure was simulated on the netlist extracted from the layout, with wiring capacitance, at tt, ss and ff, at -40 C and
-125 C, in 40 mismatch samples each. Leakage is held at tt and 27 C only. The worst value of all runs is given.
+The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit f63702d. Every
+figure was simulated on the netlist extracted from the layout, with wiring capacitance, in 40 mismatch samples at each
+corner and temperature. The rows of the specification run at tt, ss and ff, at -40 C and 125 C, and leakage at tt and
+27 C only. The two crossing rows hold the cell to the same limits at fs, 1.62 V, -40 C and 125 C. The worst value of
+all runs is given.
 
 .. list-table::
    :header-rows: 1
@@ -268,39 +299,58 @@ figure was simulated on the netlist extracted from the layout, with wiring capac
      - Worst
      - Where
      - Range of all runs
+     - State
    * - hold_snm
      - at least 250 mV at 1.8 V
      - 552 mV
      - ff, 125 C
      - 552 to 795 mV
+     - met
    * - write_trip
      - at least 20 % of VDD
-     - 23.9 %
+     - 24.5 %
      - ss, 1.62 V, 125 C
-     - 23.9 to 57.2 %
+     - 24.5 to 57.7 %
+     - met
    * - retention
      - at most 700 mV
      - 520 mV
      - ss, 125 C
      - 139 to 520 mV
+     - met
    * - leakage
      - at most 200 pA
      - 60.6 pA
      - tt, 27 C
      - 17.0 to 60.6 pA
+     - met
    * - cell_area
      - at most 15 um2
      - 10.84 um2
      - bounding box
      -
+     - met
+   * - crossing_fs_write
+     - at least 20 % of VDD
+     - 18.8 %
+     - fs, 1.62 V, 125 C
+     - 18.8 to 36.2 %, 3 of 80 samples below 20 %
+     - missed, pending
+   * - crossing_fs_retention
+     - at most 700 mV
+     - 698.1 mV
+     - fs, 1.62 V, 125 C
+     - 211 to 698 mV
+     - met
 
-The write trip is the row with the least margin.
+The cell misses its write trip at fs with the low supply, and the row stays on the pending list until the cell is
+refined. Its retention voltage at fs meets the limit by 1.9 mV.
 
 Run time
 --------
 
 The same run, on 8 cores shared by the whole run, gives the seconds of each simulation as the time between the first
-and the last file that it wrote. The retention search runs ngspice 11 times for each sample and takes most of the
+and the last file that it wrote. The retention search runs ngspice 7 to 10 times for each sample and takes most of the
 time.
 
 .. list-table::
@@ -312,31 +362,32 @@ time.
      - CPU minutes
    * - hold
      - 240
-     - 1.2
-     - 4.8
-   * - write
-     - 240
-     - 0.6
-     - 2.5
-   * - retention
-     - 240
+     - 1.3
      - 5.2
-     - 20.8
+   * - write
+     - 320
+     - 1.8
+     - 9.3
+   * - retention
+     - 320
+     - 8.0
+     - 42.8
    * - leakage
      - 40
      - 0.5
      - 0.3
 
-The whole of ``.ci/run`` took 4 minutes 29 seconds. The four benches add up to 28 CPU minutes, so the run stays within
-60 minutes on 2 cores.
+The whole of ``.ci/run`` took 8 minutes 44 seconds. The four benches add up to 58 CPU minutes, so on 2 cores they
+would take about 29 minutes. That figure is an estimate, as no run on 2 cores was made.
 
 Known limits
 ------------
 
 With WL high and both bitlines at VDD, the latch leans on the pull-down and tail in series against the access
-device. In the schematic run ``signoff sim signoff/sram10t.toml write --schematic --corner ff,ss --at temp=125``, two
-of 40 mismatch samples at ff and 125 C lost their state in that condition before the bitline moved, and the bench
-reported a write trip of 100 % for them. No row holds the cell in this condition. In the macro, WL rises together with
-WE, which drives both bitlines of every column, so the cell then holds no data that the write does not replace.
+device. In the schematic run ``signoff sim signoff/sram10t.toml write --schematic --corner ff,ss --at temp=125`` at
+commit f63702d, samples 18 and 30 of 40 at ff and 125 C lost their stored 1 in that condition before BL moved. The
+write bench counts each such direction in write.early_flips and takes the trip of the other direction. No row holds
+the cell in this condition. In the macro, WL rises together with WE, which drives both bitlines of every column, so
+the cell then holds no data that the write does not replace.
 
 Antenna rules are not checked.

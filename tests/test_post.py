@@ -79,6 +79,16 @@ def test_hold_sweep_end_just_inside_and_just_past_its_tolerance(tmp_path, short,
             post.hold(tmp_path, 1.8)
 
 
+@pytest.mark.parametrize("off, accepted", [(0.0009, True), (0.0011, False)])
+def test_hold_supply_just_inside_and_just_past_its_tolerance(tmp_path, off, accepted):
+    butterfly_files(tmp_path, supply=1.8 * (1 + off))
+    if accepted:
+        post.hold(tmp_path, 1.8)
+    else:
+        with pytest.raises(MeasureError, match="not at the bench's 1.8 V"):
+            post.hold(tmp_path, 1.8)
+
+
 def test_hold_refuses_a_sweep_that_turns_back(tmp_path):
     butterfly_files(tmp_path)
     lines = (tmp_path / "left.txt").read_text().splitlines()

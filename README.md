@@ -22,7 +22,7 @@ Two commands build and check everything:
 | `make` | creates the virtual environment .venv from requirements.txt, writes the netlist and the layout from design/sram10t.toml into build/, and prints the cell's simulated figures at the typical corner |
 | `make test` | runs the pytest suite and then `signoff run signoff/sram10t.toml`, the whole sign-off that CI runs |
 
-Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set (`make test CORES=2`). Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
+Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set (`make test CORES=2`). On a clean clone of commit f63702d with 8 cores, after `make`, `HOME= make test` took 7 minutes 36 seconds, of which the pytest suite took 38 seconds. Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
 
 ## GIRSA commands
 
@@ -31,7 +31,7 @@ Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set
 | `girsa netlist` | design/sram10t.toml | netlists/sram10t_cell.spice, or the folder given by --out |
 | `girsa layout` | design/sram10t.toml | build/gds/sram10t_cell.gds, or the folder given by --out |
 
-The committed netlist is rebuilt by every `make` into build/netlists, and sign-off holds the two equal. After a change of the sizing, run `.venv/bin/girsa netlist` and commit the result.
+Both stop with a one-line message and exit status 2 when the sizing cannot be read or holds a size that GIRSA does not accept, or when the output cannot be written. No partial output file is left behind. The committed netlist is rebuilt by every `make` into build/netlists, and sign-off holds the two equal. After a change of the sizing, run `.venv/bin/girsa netlist` and commit the result.
 
 ## Layout of the repository
 
