@@ -279,8 +279,52 @@ The gate of MRS, MNR and MPR is one straight poly line that carries Q. Q and QB 
 n-well. TL runs in local interconnect, and TR crosses it on a short met1 jumper. The cell holds its own n-well tap
 beside the pull-up strip and its own substrate tap at the left edge. WL, RWL, VDD and VSS run across the full width
 on met1, and BL, BLB, RBL, LW and RW run across the full height on met2, so the cell tiles by mirroring about either
-edge. A mirrored 2x2 array is checked with the PDK's KLayout rules in the tests. At the first sizing the cell is
-2.895 um wide and 3.745 um high.
+edge. At the first sizing the cell is 2.895 um wide and 3.745 um high.
+
+The generator draws each shape as it is meant to be, with no merging or resizing after drawing. Where a gate is longer
+than the poly column that joins it to its cross-coupling pad, its endcap stops short of the pad by less than the poly
+spacing. This happens to the pull-down MNL below the QB pad unless MNL is the widest device of its strip, and to the
+pull-up MPR above the Q pad, 25 nm away. The generator fills each such gap with poly.
+
+The sizings tests/cases/layout_*.toml hold the corners of the size range and seven random sizings that have such gaps.
+Each was drawn by ``girsa layout`` and checked by ``signoff run signoff/sram10t.toml --only drc,lvs`` outside CI, at
+commit COMMIT, and all ten passed both checks.
+
+Array
+-----
+
+sram10t_array8x8 holds 64 instances of sram10t_cell in 8 rows of one 8-bit word each. The cell in row 0 and column 0
+sits at the origin as drawn. Each odd column is mirrored about its vertical edge and each odd row about its horizontal
+edge, so neighbours share their edges, their n-wells and their column lines. ``girsa layout`` draws the array with the
+cell as a subcell, from the same sizing, and ``girsa netlist`` writes netlists/sram10t_array8x8.spice with one
+instance line for each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Count
+     - Runs
+     - Joins
+   * - BL0 to BL7, BLB0 to BLB7, RBL0 to RBL7, LW0 to LW7, RW0 to RW7
+     - one each a column
+     - column, met2
+     - the port of that name of the 8 cells in the column
+   * - WL0 to WL7, RWL0 to RWL7
+     - one each a row
+     - row, met1
+     - the port of that name of the 8 cells in the row
+   * - VDD
+     - one
+     - met2 strap beyond the left edge
+     - the VDD rail of every row, through a via at the strap
+   * - VSS
+     - one
+     - met2 strap beyond the right edge
+     - the VSS rail of every row, through a via at the strap
+
+Row 0 is at the bottom and column 0 at the left. At the first sizing the array is 24.02 um wide, straps included, and
+29.96 um high, 719.6 um2 in all.
 
 Results
 -------

@@ -38,3 +38,23 @@ def device(name):
         if one.name == name:
             return one
     raise KeyError(f"{NAME} has no device {name}")
+
+
+ARRAY = "sram10t_array8x8"
+ROWS = 8
+COLUMNS = 8
+ROW_PORTS = ("WL", "RWL")
+COLUMN_PORTS = ("BL", "BLB", "RBL", "LW", "RW")
+SUPPLIES = ("VDD", "VSS")
+
+
+def array_ports():
+    ports = [f"{port}{column}" for port in COLUMN_PORTS for column in range(COLUMNS)]
+    ports += [f"{port}{row}" for port in ROW_PORTS for row in range(ROWS)]
+    return ports + list(SUPPLIES)
+
+
+def array_nets(row, column):
+    """The array nets on the ports of the cell at row and column, in the order of PORTS."""
+    nets = {port: f"{port}{column}" for port in COLUMN_PORTS} | {port: f"{port}{row}" for port in ROW_PORTS}
+    return [nets.get(port, port) for port in PORTS]

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUTS = [("netlist", "sram10t_cell.spice"), ("layout", "sram10t_cell.gds")]
+OUTPUTS = {"netlist": ["sram10t_cell.spice", "sram10t_array8x8.spice"], "layout": ["sram10t_cell.gds", "sram10t_array8x8.gds"]}
+EACH_OUTPUT = [(command, name) for command, names in OUTPUTS.items() for name in names]
 
 
 def girsa(*words):
@@ -44,29 +45,29 @@ def test_a_bad_sizing_writes_nothing(tmp_path, command, case, message):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("command, name", OUTPUTS)
-def test_commands_write_the_cell(tmp_path, command, name):
+@pytest.mark.parametrize("command", OUTPUTS)
+def test_commands_write_the_cell_and_the_array(tmp_path, command):
     run = girsa(command, "--out", str(tmp_path))
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
-    assert run.stdout == f"wrote {tmp_path / name}\n"
-    assert [path.name for path in tmp_path.iterdir()] == [name]
+    assert run.stdout == "".join(f"wrote {tmp_path / name}\n" for name in OUTPUTS[command])
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(OUTPUTS[command])
 
 
 @pytest.mark.parametrize("folder", ["out", "out/cells"])
-@pytest.mark.parametrize("command, name", OUTPUTS)
-def test_a_file_where_the_folder_should_be(tmp_path, command, name, folder):
+@pytest.mark.parametrize("command", OUTPUTS)
+def test_a_file_where_the_folder_should_be(tmp_path, command, folder):
     blocker = tmp_path / "out"
     blocker.write_text("kept\n")
     out = tmp_path / folder
     run = girsa(command, "--out", str(out))
-    refused(run, f"girsa: cannot write {out / name}: Not a directory")
+    refused(run, f"girsa: cannot write {out / OUTPUTS[command][0]}: Not a directory")
     assert list(tmp_path.iterdir()) == [blocker]
     assert blocker.read_text() == "kept\n"
 
 
-@pytest.mark.parametrize("command, name", OUTPUTS)
-def test_a_folder_at_the_output_name(tmp_path, command, name):
+@pytest.mark.parametrize("command, name", EACH_OUTPUT)
+def test_a_folder_at_an_output_name_writes_neither_file(tmp_path, command, name):
     out = tmp_path / "out"
     (out / name).mkdir(parents=True)
     run = girsa(command, "--out", str(out))

@@ -1,18 +1,14 @@
 import dataclasses
-import os
-import subprocess
-from collections import Counter
 from pathlib import Path
-from xml.etree import ElementTree
 
 import klayout.db as db
 import pytest
 
 from girsa import cell, sizing
-from girsa.layout import bitcell, rules
+from girsa.layout import array, bitcell, rules
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+CASES = Path(__file__).parent / "cases"
 ROW_PORTS = ("WL", "RWL", "VDD", "VSS")
 COLUMN_PORTS = ("BL", "BLB", "RBL", "LW", "RW")
 
@@ -31,42 +27,11 @@ def read_stack_weak():
 
 
 SIZINGS = {"committed": committed, "pullup_wide": pullup_wide, "read_stack_weak": read_stack_weak}
+SIZINGS |= {path.stem: (lambda path=path: sizing.load(path)) for path in sorted(CASES.glob("layout_*.toml"))}
 
 
 def region(top, layer):
     return db.Region(top.begin_shapes_rec(top.layout().layer(*layer))).merged()
-
-
-def mirrored_array(top, columns, rows):
-    """Copies of top, mirrored about the vertical edge for each next column and the horizontal edge for each next row."""
-    layout = top.layout()
-    box = top.bbox()
-    array = layout.create_cell("array")
-    for column in range(columns):
-        for row in range(rows):
-            turn = (db.Trans.M90 if column % 2 else db.Trans.R0) * (db.Trans.M0 if row % 2 else db.Trans.R0)
-            placed = turn * box
-            move = db.Trans(column * box.width() - placed.left, row * box.height() - placed.bottom)
-            array.insert(db.CellInstArray(top.cell_index(), move * turn))
-    array.flatten(True)
-    return array
-
-
-def kit_drc(gds, top_name, folder):
-    """Markers of the kit's deck by rule. Fails unless the deck ran to its end and wrote a report on this cell."""
-    report = folder / f"{top_name}.lyrdb"
-    report.unlink(missing_ok=True)
-    run = subprocess.run(
-        ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top_name}",
-         "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=2"],
-        capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, f"the deck stopped: {run.stdout[-1500:]}{run.stderr[-1500:]}"
-    assert report.exists(), "the deck wrote no report"
-    root = ElementTree.parse(report).getroot()
-    assert root.findtext("top-cell") == top_name
-    declared = {category.findtext("name") for category in root.iterfind(".//categories/category")}
-    assert {"poly.2", "licon.1", "m1.2", "m2.2"} <= declared, "the deck skipped the front or back end"
-    return Counter(item.findtext("category").strip("'\"") for item in root.iterfind("items/item"))
 
 
 def label_faults(top):
@@ -122,16 +87,6 @@ def test_ports_and_storage_nodes_are_labelled(drawn):
     assert label_faults(drawn[2].top_cell()) == []
 
 
-def test_mirrored_array_passes_the_kit_deck(drawn, tmp_path):
-    _, _, layout = drawn
-    box = layout.top_cell().bbox()
-    array = mirrored_array(layout.top_cell(), 2, 2)
-    assert (array.bbox().width(), array.bbox().height()) == (2 * box.width(), 2 * box.height())
-    path = tmp_path / "array.gds"
-    layout.write(str(path))
-    assert kit_drc(path, "array", tmp_path) == Counter()
-
-
 def test_label_check_finds_a_missing_and_a_misplaced_label():
     layout = bitcell.draw(committed())
     top = layout.top_cell()
@@ -144,18 +99,74 @@ def test_label_check_finds_a_missing_and_a_misplaced_label():
     assert label_faults(top) == ["BL is labelled off its (69, 20) shapes", "RBL has no label on (69, 5)"]
 
 
-def test_drc_counts_a_planted_violation(tmp_path):
-    layout = bitcell.draw(committed())
-    top = layout.top_cell()
-    box = top.bbox()
-    top.shapes(layout.layer(*rules.MET1)).insert(db.Box(box.left, box.top + 1000, box.left + 100, box.top + 2000))
-    path = tmp_path / "planted.gds"
-    layout.write(str(path))
-    assert kit_drc(path, cell.NAME, tmp_path)["m1.1"] == 1
+def box(left, bottom, right, top):
+    return db.Box(left, bottom, right, top)
 
 
-def test_drc_fails_on_a_garbled_layout(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"not a layout")
-    with pytest.raises(AssertionError):
-        kit_drc(path, cell.NAME, tmp_path)
+@pytest.mark.parametrize("gap, bridged", [(0, False), (1, True), (209, True), (210, False)])
+def test_poly_bridge_closes_only_a_gap_below_the_spacing_rule(gap, bridged):
+    sheet = bitcell.Sheet()
+    bitcell.poly_bridge(sheet, box(0, 0, 500, 300), box(200, 300 + gap, 800, 600))
+    drawn = sheet.regions.get(rules.POLY, db.Region())
+    wanted = db.Region(box(200, 300, 500, 300 + gap)) if bridged else db.Region()
+    assert (drawn ^ wanted).is_empty() and drawn.is_empty() != bridged
+
+
+@pytest.mark.parametrize("upper", [box(500, 400, 800, 600), box(600, 400, 800, 600)])
+def test_poly_bridge_leaves_boxes_that_do_not_face_each_other(upper):
+    sheet = bitcell.Sheet()
+    bitcell.poly_bridge(sheet, box(0, 0, 500, 300), upper)
+    assert rules.POLY not in sheet.regions
+
+
+@pytest.fixture(scope="module")
+def tiled():
+    layout = array.draw(committed())
+    return layout, layout.cell(cell.NAME), layout.cell(cell.ARRAY)
+
+
+def test_array_tiles_the_cell_by_mirroring(tiled):
+    layout, unit, top = tiled
+    pitch = unit.bbox()
+    assert [one.name for one in layout.top_cells()] == [cell.ARRAY]
+    placed = {}
+    for instance in top.each_inst():
+        assert instance.cell_index == unit.cell_index()
+        tile = instance.bbox()
+        assert tile.width() == pitch.width() and tile.height() == pitch.height()
+        column, row = tile.left // pitch.width(), tile.bottom // pitch.height()
+        assert (tile.left, tile.bottom) == (column * pitch.width(), row * pitch.height())
+        origin = instance.trans * db.Point(0, 0)
+        assert origin.x == (tile.right if column % 2 else tile.left)
+        assert origin.y == (tile.top if row % 2 else tile.bottom)
+        placed[row, column] = instance
+    assert sorted(placed) == [(row, column) for row in range(cell.ROWS) for column in range(cell.COLUMNS)]
+
+
+def test_array_ports_are_labelled_on_their_own_row_and_column(tiled):
+    layout, unit, top = tiled
+    pitch = unit.bbox()
+    flat = {layer: region(top, layer) for layer in (rules.MET1, rules.MET2)}
+    found = {}
+    for drawn, label in ((rules.MET1, rules.MET1_LABEL), (rules.MET2, rules.MET2_LABEL)):
+        for text in db.Texts(top.shapes(layout.layer(*label))).each():
+            point = text.position()
+            assert flat[drawn].interacting(db.Region(db.Box(point, point).enlarged(1, 1))), text.string
+            found[text.string] = point
+    assert sorted(found) == sorted(cell.array_ports())
+    for number in range(8):
+        for name in cell.ROW_PORTS:
+            assert found[f"{name}{number}"].y // pitch.height() == number
+        for name in cell.COLUMN_PORTS:
+            assert found[f"{name}{number}"].x // pitch.width() == number
+
+
+def test_array_straps_reach_a_rail_of_every_row(tiled):
+    layout, unit, top = tiled
+    pitch = unit.bbox()
+    vias = db.Region(top.shapes(layout.layer(*rules.VIA)))
+    for name in cell.SUPPLIES:
+        label = next(text for text in db.Texts(top.shapes(layout.layer(*rules.MET2_LABEL))).each() if text.string == name)
+        strap = db.Region(top.shapes(layout.layer(*rules.MET2))).interacting(db.Region(db.Box(label.position(), label.position()).enlarged(1, 1)))
+        on_strap = vias & strap
+        assert sorted(via.bbox().center().y // pitch.height() for via in on_strap.each()) == list(range(cell.ROWS))

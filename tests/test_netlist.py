@@ -20,6 +20,30 @@ def test_committed_netlist_equals_a_rebuild(tmp_path):
     assert built == (ROOT / "netlists/sram10t_cell.spice").read_text()
 
 
+def test_committed_array_netlist_equals_a_rebuild(tmp_path):
+    assert cli.main(["netlist", "--sizing", str(ROOT / "design/sram10t.toml"), "--out", str(tmp_path)]) == 0
+    built = (tmp_path / "sram10t_array8x8.spice").read_text()
+    assert built.replace(str(ROOT / "design/sram10t.toml"), "design/sram10t.toml") == (ROOT / "netlists/sram10t_array8x8.spice").read_text()
+
+
+def test_array_netlist_puts_each_cell_on_its_row_and_column():
+    lines = netlist.array_text("design/sram10t.toml").splitlines()
+    assert lines[0] == "* written by girsa netlist from design/sram10t.toml"
+    assert lines[1].split()[:2] == [".subckt", "sram10t_array8x8"]
+    assert lines[1].split()[2:] == cell.array_ports()
+    assert len(set(cell.array_ports())) == 5 * 8 + 2 * 8 + 2
+    assert lines[-1] == ".ends"
+    instances = [line.split() for line in lines[2:-1]]
+    assert len(instances) == 64 and len({words[0] for words in instances}) == 64
+    for words in instances:
+        row, column = (int(part) for part in words[0].split("_")[1:])
+        assert words[-1] == "sram10t_cell"
+        assert dict(zip(cell.PORTS, words[1:-1])) == {
+            "BL": f"BL{column}", "BLB": f"BLB{column}", "RBL": f"RBL{column}", "LW": f"LW{column}", "RW": f"RW{column}",
+            "WL": f"WL{row}", "RWL": f"RWL{row}", "VDD": "VDD", "VSS": "VSS"}
+    assert not any(word.lower().startswith("m=") for words in instances for word in words)
+
+
 def test_netlist_follows_the_device_table():
     sizes = sizing.load(ROOT / "design/sram10t.toml")
     lines = netlist.cell_text(sizes, "design/sram10t.toml").splitlines()

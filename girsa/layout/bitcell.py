@@ -131,9 +131,19 @@ def draw_strip(sheet, y, start, end, gates, contacts, gate, length, width):
 
 def poly_pad(sheet, licon_x, licon_y, column_left, column_right):
     sheet.cut(rules.LICON, licon_x, licon_y)
-    sheet.box(rules.POLY, min(licon_x - POLY_SIDE, column_left), licon_y - POLY_END,
-              max(licon_x + CT + POLY_SIDE, column_right), licon_y + CT + POLY_END)
+    pad = db.Box(min(licon_x - POLY_SIDE, column_left), licon_y - POLY_END,
+                 max(licon_x + CT + POLY_SIDE, column_right), licon_y + CT + POLY_END)
+    sheet.box(rules.POLY, pad.left, pad.bottom, pad.right, pad.top)
     sheet.poly_contacts.append((licon_x, licon_y))
+    return pad
+
+
+def poly_bridge(sheet, lower, upper):
+    """Poly across the gap between two boxes of one net, one above the other, where the gap is narrower than the
+    spacing rule and would leave a notch."""
+    left, right = max(lower.left, upper.left), min(lower.right, upper.right)
+    if left < right and 0 < upper.bottom - lower.top < POLY_SPACE:
+        sheet.box(rules.POLY, left, lower.top, right, upper.bottom)
 
 
 def li_across(sheet, x, y):
@@ -290,17 +300,24 @@ def draw(sizes):
                       {0: q_pull, 1: vdd, 2: qb_pull}, gate, length, width)
 
     # gates
+    poly = {}
     for name, y in [("MAL", y_write), ("MNL", y_write), ("MNR", y_write), ("MAR", y_write),
                     ("MTR", y_read), ("MTL", y_read), ("MRS", y_read), ("MRA", y_read),
                     ("MPL", y_pull), ("MPR", y_pull)]:
-        sheet.box(rules.POLY, gate[name], y - ENDCAP, gate[name] + length[name], y + width[name] + ENDCAP)
+        poly[name] = db.Box(gate[name], y - ENDCAP, gate[name] + length[name], y + width[name] + ENDCAP)
+        sheet.box(rules.POLY, poly[name].left, poly[name].bottom, poly[name].right, poly[name].top)
     sheet.box(rules.POLY, qb_left, y_write, qb_right, y_pull + width["MPL"])
     sheet.box(rules.POLY, gate[q_lower], y_read, gate[q_lower] + length[q_lower], y_write + width["MNR"])
     sheet.box(rules.POLY, q_left, y_write, q_right, y_pull + width["MPR"])
 
     # cross-coupling in li
-    poly_pad(sheet, qb_stub, qb_y, qb_left, qb_right)
-    poly_pad(sheet, q_stub, q_y, q_left, q_right)
+    qb_pad = poly_pad(sheet, qb_stub, qb_y, qb_left, qb_right)
+    q_pad = poly_pad(sheet, q_stub, q_y, q_left, q_right)
+
+    # a pull-down longer than the QB column ends just below the QB pad unless it is the widest of its strip, and a
+    # pull-up longer than the Q column starts 25 nm above the Q pad, so each is joined to its pad
+    poly_bridge(sheet, poly["MNL"], qb_pad)
+    poly_bridge(sheet, q_pad, poly["MPR"])
     sheet.box(rules.LI, qb_stub - LI_SIDE, qb_y, qb_most + CT, qb_y + CT)
     sheet.box(rules.LI, q_least, q_y, q_stub + CT + LI_SIDE, q_y + CT)
     sheet.box(rules.LI, q_write, write_left[1][1][-1], q_write + CT, q_y + CT)
@@ -404,12 +421,6 @@ def draw(sizes):
     sheet.regions[rules.NSDM] = (db.Region(db.Box(0, 0, cell_width, split)) - ptap_implant
                                  + db.Region(db.Box(ntap - IMPLANT, split, cell_width, height)))
 
-    # close same-net notches below the spacing rule, such as a stub under the wider endcap of a long pull-up;
-    # a gap that narrow between different nets would be an error anyway
-    for layer, space in [(rules.POLY, POLY_SPACE), (rules.LI, LI_SPACE), (rules.MET1, M1_SPACE), (rules.MET2, M2_SPACE)]:
-        reach = space // 2 - 1
-        sheet.regions[layer] = sheet.regions[layer].merged().sized(reach).sized(-reach)
-
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell.NAME)
@@ -420,7 +431,11 @@ def draw(sizes):
     return layout
 
 
-def write(sizes, folder):
+def gds(layout):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
-    return replace_file(Path(folder) / f"{cell.NAME}.gds", draw(sizes).write_bytes(options))
+    return layout.write_bytes(options)
+
+
+def write(sizes, folder):
+    return replace_file(Path(folder) / f"{cell.NAME}.gds", gds(draw(sizes)))

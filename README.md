@@ -1,6 +1,6 @@
 # GIRSA and sram10t
 
-GIRSA sizes SRAM cells for SKY130, writes their netlists and draws their layouts. sram10t is the memory it proves itself on: an 8-word by 8-bit static memory for the data buffer of a sensor node, built from a 10-transistor cell whose pull-downs sit on tail switches. This release holds the bit cell sram10t_cell, from its sizing to a layout that is clean in DRC and LVS and is simulated after extraction.
+GIRSA sizes SRAM cells for SKY130, writes their netlists and draws their layouts. sram10t is the memory it proves itself on: an 8-word by 8-bit static memory for the data buffer of a sensor node, built from a 10-transistor cell whose pull-downs sit on tail switches. This release holds the bit cell sram10t_cell, from its sizing to a layout that is clean in DRC and LVS and is simulated after extraction, and the array sram10t_array8x8 of 64 such cells, clean in DRC and LVS.
 
 ## Fresh machine
 
@@ -28,17 +28,17 @@ Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set
 
 | command | reads | writes |
 |---|---|---|
-| `girsa netlist` | design/sram10t.toml | netlists/sram10t_cell.spice, or the folder given by --out |
-| `girsa layout` | design/sram10t.toml | build/gds/sram10t_cell.gds, or the folder given by --out |
+| `girsa netlist` | design/sram10t.toml | netlists/sram10t_cell.spice and netlists/sram10t_array8x8.spice, or the same names in the folder given by --out |
+| `girsa layout` | design/sram10t.toml | build/gds/sram10t_cell.gds and build/gds/sram10t_array8x8.gds, or the same names in the folder given by --out |
 
-Both stop with a one-line message and exit status 2 when the sizing cannot be read or holds a size that GIRSA does not accept, or when the output cannot be written. No partial output file is left behind. The committed netlist is rebuilt by every `make` into build/netlists, and sign-off holds the two equal. After a change of the sizing, run `.venv/bin/girsa netlist` and commit the result.
+Both stop with a one-line message and exit status 2 when the sizing cannot be read or holds a size that GIRSA does not accept, or when the output cannot be written. Neither file is written unless both can be. The committed netlists are rebuilt by every `make` into build/netlists, and sign-off holds each equal to its rebuild. After a change of the sizing, run `.venv/bin/girsa netlist` and commit both netlists.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | girsa/ | the Python package: sizing, netlist writer, figure measurements, retention search |
-| girsa/layout/ | the klayout.db generator of the bit cell and its rule values |
+| girsa/layout/ | the klayout.db generators of the bit cell and the array, and their rule values |
 | design/ | the committed sizing |
 | netlists/ | committed schematic netlists |
 | benches/ | ngspice decks of the cell's figures |
