@@ -288,7 +288,7 @@ pull-up MPR above the Q pad, 25 nm away. The generator fills each such gap with 
 
 The sizings tests/cases/layout_*.toml hold the corners of the size range and seven random sizings that have such gaps.
 Each was drawn by ``girsa layout`` and checked by ``signoff run signoff/sram10t.toml --only drc,lvs`` outside CI, at
-commit COMMIT, and all ten passed both checks.
+commit ebc795b, and all ten passed both checks on the cell and on the array.
 
 Array
 -----
