@@ -6,9 +6,13 @@ CONFIG := signoff/sram10t.toml
 CORES ?= $(shell nproc)
 PIP := $(BIN)/pip install --no-cache-dir --disable-pip-version-check -q
 
-.PHONY: all venv netlists layout report test pytest signoff clean
+FIT := build/fit
+CORNERS := $(shell $(PYTHON) -c 'from girsa import spice; print(*spice.corners())' 2>/dev/null)
+TABLES := $(CORNERS:%=$(FIT)/%.json)
 
-all: netlists layout report
+.PHONY: all venv fit netlists layout report test pytest check-model signoff clean FORCE
+
+all: fit netlists layout report
 
 $(BIN)/girsa: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,6 +21,19 @@ $(BIN)/girsa: requirements.txt pyproject.toml
 	touch $@
 
 venv: $(BIN)/girsa
+
+# the tables are refitted when one is missing, when the fit or the model changes, or when a corner's settings change
+fit: $(TABLES)
+	@test -n "$(CORNERS)" || { echo "make: no corners could be read from $(CONFIG)" >&2; exit 1; }
+
+$(TABLES) &: girsa/fit.py girsa/device.py $(FIT)/corners.txt | venv
+	$(BIN)/girsa fit -j $(CORES) --out $(FIT)
+
+# rewritten only when the corner settings differ, so that an unrelated edit of the configuration refits nothing
+$(FIT)/corners.txt: FORCE | venv
+	@mkdir -p $(@D)
+	@$(BIN)/python -c 'import json; from girsa import spice; print(json.dumps(spice.corners(), indent=1, sort_keys=True))' > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 # the committed netlists are rebuilt here, and signoff holds them equal
 netlists: venv
@@ -28,12 +45,15 @@ layout: venv
 report: netlists layout
 	signoff sim $(CONFIG) hold write retention leakage --corner tt --samples 0 -j $(CORES)
 
-test: pytest signoff
+test: pytest check-model signoff
 
 pytest: netlists layout
 	$(BIN)/pytest -q
 
-signoff: netlists layout
+check-model: netlists fit
+	$(BIN)/girsa check-model netlists/sram10t_cell.spice
+
+signoff: netlists layout fit
 	signoff run $(CONFIG) -j $(CORES)
 
 clean:

@@ -104,7 +104,44 @@ def leakage(folder, supply=None):
     return figures | {"cell_pa": max(figures.values())}
 
 
-BENCHES = {"hold": hold, "write": write, "leakage": leakage}
+def tails(table, name, level, left, right):
+    """Checks that the tail gates of a table sat at the levels of its run, where 1 is on and 0 is open."""
+    for node, on in (("v(lw)", left), ("v(rw)", right)):
+        wanted = on * level
+        if any(abs(value - wanted) > SWEEP_END * level for value in measure.column(table, node)):
+            raise MeasureError(f"{name}: {node} is not held at {wanted:g} V, so its tail is not {'on' if on else 'open'}")
+
+
+def assist(folder, supply=None):
+    """Rise of the write trip when the tail under the rising node is open, in points of the supply, for the worse
+    direction. A cell that flips with its tail open before the bitline moves has an assisted trip of 100 %."""
+    tables = {}
+    for direction in (0, 1):
+        for name in (f"write{direction}.txt", f"assist{direction}.txt"):
+            tables[name] = measure.read_table(folder / name)
+    levels = {name: ran_at(table, name, supply) for name, table in tables.items()}
+    first = next(iter(levels))
+    for name, level in levels.items():
+        if abs(level - levels[first]) > 1e-3 * levels[first]:
+            raise MeasureError(f"{first} ran at {levels[first]:g} V and {name} at {level:g} V")
+
+    figures, rises = {}, {}
+    for direction, bitline, high in ((0, "bl", True), (1, "blb", False)):
+        both, opened = f"write{direction}.txt", f"assist{direction}.txt"
+        tails(tables[both], both, levels[both], 1, 1)
+        tails(tables[opened], opened, levels[opened], int(high), int(not high))
+        assisted = trip(tables[opened], opened, bitline, high, supply)
+        figures[f"assisted{direction}_pct"] = 100.0 if assisted is None else assisted
+        found = trip(tables[both], both, bitline, high, supply)
+        if found is not None:
+            figures[f"trip{direction}_pct"] = found
+            rises[f"rise{direction}_pp"] = figures[f"assisted{direction}_pct"] - found
+    if not rises:
+        raise MeasureError("both directions lost their value with both tails on before the bitline moved, which no bistable cell does")
+    return figures | rises | {"early_flips": 2 - len(rises), "rise_pp": min(rises.values())}
+
+
+BENCHES = {"hold": hold, "write": write, "leakage": leakage, "assist": assist}
 
 
 def main(argv):

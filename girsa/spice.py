@@ -84,5 +84,6 @@ def run(folder, deck, name="deck.sp"):
     (folder / "ngspice.out").write_text(text)
     if done.returncode != 0 or ERRORS.search(text):
         found = ERRORS.search(text)
-        raise SpiceError(f"ngspice failed in {folder}: {found[0] if found else f'exit code {done.returncode}'}")
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else ""
+        raise SpiceError(f"ngspice failed in {folder}: {line or f'exit code {done.returncode}'}")
     return text

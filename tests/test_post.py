@@ -252,3 +252,144 @@ def test_command_prints_the_figures_of_a_good_run():
 def test_command_refuses_an_unknown_bench():
     done = run_post("absent", CASES)
     assert done.returncode == 2 and done.stdout == ""
+
+
+import tomllib
+
+from girsa import netlist, sizing, spice
+
+ASSIST_LIMIT = next(row["min"] for row in tomllib.loads(spice.CONFIG.read_text())["spec"] if row["name"] == "assisted_write")
+
+
+@pytest.mark.parametrize("case, rise0, rise1", [("assist_normal", 60, 65), ("assist_worse_write1", 65, 52)])
+def test_assist_takes_the_worse_direction_in_both_orders(case, rise0, rise1):
+    figures = post.assist(CASES / case, 1.8)
+    assert figures["rise0_pp"] == pytest.approx(rise0, abs=1e-6)
+    assert figures["rise1_pp"] == pytest.approx(rise1, abs=1e-6)
+    assert figures["rise_pp"] == pytest.approx(min(rise0, rise1), abs=1e-6)
+    assert figures["early_flips"] == 0
+
+
+def test_assist_counts_a_flip_before_the_bitline_moves_as_a_trip_of_100_percent():
+    figures = post.assist(CASES / "assist_normal")
+    assert figures["assisted0_pct"] == figures["assisted1_pct"] == 100
+    assert post.assist(CASES / "assist_worse_write1")["assisted1_pct"] == pytest.approx(92, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, met", [("assist_past_limit", False), ("assist_inside_limit", True)])
+def test_assist_just_past_and_just_inside_the_row_limit(case, met):
+    rise = post.assist(CASES / case, 1.8)["rise_pp"]
+    assert rise == pytest.approx(ASSIST_LIMIT + (0.1 if met else -0.1), abs=1e-4)
+    assert (rise >= ASSIST_LIMIT) == met
+
+
+def test_assist_leaves_out_a_direction_without_its_trip_with_both_tails_on():
+    figures = post.assist(CASES / "assist_no_trip1", 1.8)
+    assert figures["early_flips"] == 1
+    assert "trip1_pct" not in figures and "rise1_pp" not in figures
+    assert figures["rise_pp"] == figures["rise0_pp"] == pytest.approx(60, abs=1e-6)
+
+
+def edited_assist_case(folder, name, column, value):
+    for table in (CASES / "assist_normal").iterdir():
+        (folder / table.name).write_text(table.read_text())
+    lines = (folder / name).read_text().splitlines()
+    at = lines[0].split().index(column)
+    for number in range(1, len(lines)):
+        words = lines[number].split()
+        words[at] = value
+        lines[number] = " ".join(words)
+    (folder / name).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("name, column, value, message", [
+    ("assist0.txt", "v(rw)", "1.8", "assist0.txt: v\\(rw\\) is not held at 0 V, so its tail is not open"),
+    ("assist1.txt", "v(rw)", "0", "assist1.txt: v\\(rw\\) is not held at 1.8 V, so its tail is not on"),
+    ("write1.txt", "v(lw)", "0", "write1.txt: v\\(lw\\) is not held at 1.8 V"),
+    ("assist1.txt", "v(vdd)", "1.62", "write0.txt ran at 1.8 V and assist1.txt at 1.62 V"),
+])
+def test_assist_refuses_a_table_of_another_run(tmp_path, name, column, value, message):
+    with pytest.raises(MeasureError, match=message):
+        post.assist(edited_assist_case(tmp_path, name, column, value))
+
+
+def test_assist_refuses_both_directions_flipping_with_both_tails_on(tmp_path):
+    for table in (CASES / "assist_no_trip1").iterdir():
+        (tmp_path / table.name).write_text(table.read_text())
+    lines = (tmp_path / "write0.txt").read_text().splitlines()
+    flipped = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        words[3], words[4] = "0.1", "1.8"
+        flipped.append(" ".join(words))
+    (tmp_path / "write0.txt").write_text("\n".join(flipped) + "\n")
+    with pytest.raises(MeasureError, match="no bistable cell"):
+        post.assist(tmp_path)
+
+
+@pytest.mark.parametrize("case, supply", [
+    ("assist_garbled", None),
+    ("assist_missing", None),
+    ("assist_normal", "1.62"),
+    ("absent", None),
+])
+def test_assist_command_refuses_garbled_runs_in_one_line(case, supply):
+    assert_refused(run_post("assist", CASES / case, supply))
+
+
+def test_assist_command_prints_every_figure_and_the_worse_rise():
+    done = run_post("assist", CASES / "assist_worse_write1", "1.8")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["assisted0_pct = 100", "trip0_pct = 35", "assisted1_pct = 92", "trip1_pct = 40",
+                                        "rise0_pp = 65", "rise1_pp = 52", "early_flips = 0", "rise_pp = 52"]
+
+
+def test_assist_rise_against_held_bitline_steps(tmp_path):
+    corner, temp = "tt", 27
+    supply = spice.corner(corner)["vdd"]
+    cells = netlist.write(sizing.load(CASES / "assist_lopsided.toml"), "assist_lopsided.toml", tmp_path)
+    header = spice.header(corner, temp=temp)
+    body = (ROOT / "benches" / "assist.sp").read_text().split("\n", 1)[1]
+    spice.run(tmp_path / "bench", "\n".join(["assist bench", header, f".include {cells}", body, ".end", ""]))
+    figures = post.assist(tmp_path / "bench", supply)
+    assert figures["early_flips"] == 0
+    assert figures["assisted0_pct"] == figures["assisted1_pct"] == 100
+    assert abs(figures["rise0_pp"] - figures["rise1_pp"]) > 4, "the case no longer tells the directions apart"
+
+    # with its tail open the cell must flip with both bitlines held at VDD, and with both tails on the trip that each
+    # rise implies is stepped 1 % either side, so a halved rise or one of the other direction lands on the wrong side
+    lines, cases = ["vdd vdd 0 {vdd}", "vss vss 0 0"], []
+    for direction, bitline, held in ((0, "bl", 1), (1, "blb", 0)):
+        trip = 100 - figures[f"rise{direction}_pp"]
+        steps = [("open", None, 1 - held), ("below", trip - 1, 1 - held), ("above", trip + 1, held)]
+        for label, level, expected in steps:
+            instance = f"x{bitline}{label}"
+            tail = {"lw": supply, "rw": supply}
+            if level is None:
+                tail["rw" if held else "lw"] = f"pwl(0 {supply} 5n {supply} 6n 0)"
+            lines.append(f"{instance} {instance}bl {instance}blb vdd {instance}lw {instance}rw vdd 0 vdd vss sram10t_cell")
+            for line in ("bl", "blb"):
+                wave = supply if line != bitline or level is None else f"pwl(0 {supply} 5n {supply} 6n {level / 100 * supply:.6f})"
+                lines.append(f"v{instance}{line} {instance}{line} 0 {wave}")
+            for line, wave in tail.items():
+                lines.append(f"v{instance}{line} {instance}{line} 0 {wave}")
+            lines.append(f".ic v({instance}.q)={held * supply} v({instance}.qb)={(1 - held) * supply}")
+            cases.append((instance, expected))
+    vectors = [f"v({instance}.{node})" for instance, _ in cases for node in ("q", "qb")]
+    control = [".control", "set wr_vecnames", "set wr_singlescale", "tran 1n 2u 0 20n", f"wrdata result.txt {' '.join(vectors)}", ".endc"]
+    spice.run(tmp_path / "steps", "\n".join(["assist by held bitline steps", header, f".include {cells}", *lines, *control, ".end", ""]))
+    table = measure.read_table(tmp_path / "steps" / "result.txt")
+
+    # with WL high the long left tail lets MAL hold a stored 0 on q near 0.7 V, so a settled state is only taken to
+    # need a quarter of the supply between q and qb
+    found = {}
+    for instance, _ in cases:
+        q, qb = (measure.column(table, f"v({instance}.{node})")[-1] for node in ("q", "qb"))
+        assert abs(q - qb) > supply / 4, f"{instance} has not settled"
+        found[instance] = int(q > qb)
+    print(f"lopsided cell at {corner} and {temp} C: rises {figures['rise0_pp']:.2f} and {figures['rise1_pp']:.2f} points, "
+          f"states after the steps {found}")
+    assert figures["rise_pp"] == min(figures["rise0_pp"], figures["rise1_pp"])
+    for instance, expected in cases:
+        assert found[instance] == expected, f"{instance} ended with q = {found[instance]}"

@@ -19,8 +19,8 @@ Two commands build and check everything:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment .venv from requirements.txt, writes the netlist and the layout from design/sram10t.toml into build/, and prints the cell's simulated figures at the typical corner |
-| `make test` | runs the pytest suite and then `signoff run signoff/sram10t.toml`, the whole sign-off that CI runs |
+| `make` | creates the virtual environment .venv from requirements.txt, fits the device tables into build/fit, writes the netlists and the layouts from design/sram10t.toml into build/, and prints the cell's simulated figures at the typical corner |
+| `make test` | runs the pytest suite, `girsa check-model` on the committed cell netlist and then `signoff run signoff/sram10t.toml`, the whole sign-off that CI runs |
 
 Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set (`make test CORES=2`). On a clean clone of commit f63702d with 8 cores, after `make`, `HOME= make test` took 7 minutes 36 seconds, of which the pytest suite took 38 seconds. Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
 
@@ -30,18 +30,22 @@ Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set
 |---|---|---|
 | `girsa netlist` | design/sram10t.toml | netlists/sram10t_cell.spice and netlists/sram10t_array8x8.spice, or the same names in the folder given by --out |
 | `girsa layout` | design/sram10t.toml | build/gds/sram10t_cell.gds and build/gds/sram10t_array8x8.gds, or the same names in the folder given by --out |
+| `girsa fit` | the PDK's models, through ngspice | build/fit/CORNER.json for every corner, or the folder given by --out |
+| `girsa start` | build/fit/tt.json, or the corner given by --corner | build/start.toml, the first sizing from the cell-ratio and pull-up-ratio bounds |
+| `girsa predict` | design/sram10t.toml or the netlist given by --netlist, and a fit table | predicted hold SNM, write trip, retention voltage and leakage on standard output |
+| `girsa check-model NETLIST` | a cell netlist and the fit tables | predicted against simulated hold SNM and write trip at tt, ss and ff and -40, 27 and 125 C, and exit status 1 if one differs by more than 15 % |
 
-Both stop with a one-line message and exit status 2 when the sizing cannot be read or holds a size that GIRSA does not accept, or when the output cannot be written. Neither file is written unless both can be. The committed netlists are rebuilt by every `make` into build/netlists, and sign-off holds each equal to its rebuild. After a change of the sizing, run `.venv/bin/girsa netlist` and commit both netlists.
+The prediction and the fit are described in "GIRSA prediction". Each command stops with a one-line message and exit status 2 when its input cannot be read. `girsa netlist` and `girsa layout` stop the same way when the sizing holds a size that GIRSA does not accept, or when the output cannot be written. Neither file is written unless both can be. The committed netlists are rebuilt by every `make` into build/netlists, and sign-off holds each equal to its rebuild. After a change of the sizing, run `.venv/bin/girsa netlist` and commit both netlists.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| girsa/ | the Python package: sizing, netlist writer, figure measurements, retention search |
+| girsa/ | the Python package: sizing, netlist writer, figure measurements, retention search, device fit, first sizing and prediction |
 | girsa/layout/ | the klayout.db generators of the bit cell and the array, and their rule values |
 | design/ | the committed sizing |
 | netlists/ | committed schematic netlists |
 | benches/ | ngspice decks of the cell's figures |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | tests/ | pytest tests, with cases/ for inputs the project writes |
-| doc/ | the block's manual and the design review table |
+| doc/ | the block's manual, the manual of the prediction and the design review table |
