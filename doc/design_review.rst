@@ -20,9 +20,11 @@ First review
    * - 1
      - A shorted MTL moves no binding row. Every row runs with LW high, so only LVS sees the short.
      - high
-     - The fault gets two entries: tail_short fails lvs, and tail_short_trip names write_trip and stays a listed miss.
-       The cell is not changed to catch it. The write trip method makes no claim about a cell with an open tail.
-     - Not built yet. The faults come with the planted fault patches.
+     - The fault tail_short gets two entries: tail_short_lvs fails lvs, and tail_short_assist fails the own row
+       assisted_write of finding 10. The cell is not changed to catch it. The write trip method makes no claim about
+       a cell with an open tail.
+     - The faults run in the sign-off of ``.ci/run`` on commit 9106c85, as listed in "sram10t bit cell", section
+       Planted faults.
    * - 2
      - The weak read stack fault (MRS at W 0.42 um, L 1 um) still meets read_swing.
      - high
@@ -52,17 +54,21 @@ First review
      - high
      - The fit takes Vt against source-bulk voltage and output conductance, and each device is evaluated at its own
        terminal voltages.
-     - Not built yet. It comes with the device fit and the prediction.
+     - ``girsa check-model`` in ``.ci/run`` on commit 9106c85 held the write trip of the schematic within 2.1 % at
+       all nine points, and the model_trip row of the same run within RESULT_TRIP on the extracted cell, as listed in
+       "GIRSA prediction", section Results.
    * - 7
      - The fit tables are made only at the sizing's geometries and nowhere in CI.
      - high
      - The fit covers a fixed grid, ``make fit`` builds it, and prediction builds a missing table.
-     - Not built yet. It comes with the device fit.
+     - ``make fit`` runs in every build of ``.ci/run``, and tests/test_predict.py holds that the prediction fits a
+       missing table once and then reads it.
    * - 8
      - Model agreement on the schematic is never checked once a layout exists.
      - medium
      - CI runs ``girsa check-model`` on the schematic netlist at the nine corner and temperature points.
-     - Not built yet. It comes with the prediction.
+     - The run of ``.ci/run`` on commit 9106c85 passed ``girsa check-model netlists/sram10t_cell.spice``, with the
+       largest error 2.8 %, for hold SNM at ff and 125 C.
    * - 9
      - The CI budget was estimated from runs that load the kit through its combined library file.
      - high
@@ -136,7 +142,7 @@ measurements and to the sizing reader.
      - high
      - The own row assisted_write holds the rise of the write trip that the open tail gives, at least 20 points of
        VDD, over 40 samples at every corner, -40 C and 125 C.
-     - The row is in the sign-off configuration and pending until its bench exists. The tail_short fault comes with it.
+     - RESULT_ASSIST
    * - 11
      - At fs and 1.62 V the cell's write trip fell to 18.3 % of VDD, and its retention voltage reached 698.1 mV.
      - high

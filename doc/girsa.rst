@@ -121,3 +121,131 @@ Model check
 from its simulation by more than 15 % of the simulated value. CI runs it on netlists/sram10t_cell.spice. The model
 bench of the sign-off, ``python3 -m girsa.model``, does the same for one corner and temperature on the extracted
 netlist and prints model.snm_error_pct and model.trip_error_pct.
+
+Results
+-------
+
+The figures below come from the run of ``HOME= bash .ci/run`` on a clean clone of commit 9106c85.
+
+The fit's error is the rms of the relative current error over the grid points above 1 nA of one geometry. The cell's
+own size, W 0.42 um and L 0.15 um, is among the hardest to fit, as the short nfet near threshold bends more than the
+nine parameters can follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nfet 0.42/0.15 at -40, 27, 125 C
+     - pfet 0.42/0.15 at -40, 27, 125 C
+     - Median of all geometries, nfet and pfet
+   * - tt
+     - 13.1, 9.9, 7.8 %
+     - 7.2, 6.4, 5.1 %
+     - 4.3 and 4.7 %
+   * - ss
+     - 13.3, 10.5, 7.6 %
+     - 8.6, 7.3, 5.8 %
+     - 4.0 and 4.5 %
+   * - ff
+     - 14.4, 11.5, 9.7 %
+     - 6.8, 6.3, 4.9 %
+     - 4.9 and 4.8 %
+   * - sf
+     - 12.5, 9.3, 7.3 %
+     - 7.5, 6.4, 5.8 %
+     - 4.0 and 4.8 %
+   * - fs
+     - 13.1, 9.6, 7.6 %
+     - 7.0, 6.4, 4.7 %
+     - 4.1 and 4.6 %
+
+``girsa check-model netlists/sram10t_cell.spice`` gave, on the committed all-minimum cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - SNM predicted
+     - SNM simulated
+     - Error
+     - Trip predicted
+     - Trip simulated
+     - Error
+   * - tt
+     - -40 C
+     - 745.9 mV
+     - 754.1 mV
+     - 1.1 %
+     - 41.01 %
+     - 41.56 %
+     - 1.3 %
+   * - tt
+     - 27 C
+     - 712.7 mV
+     - 723.5 mV
+     - 1.5 %
+     - 40.68 %
+     - 41.36 %
+     - 1.7 %
+   * - tt
+     - 125 C
+     - 653.1 mV
+     - 668.2 mV
+     - 2.3 %
+     - 40.37 %
+     - 41.17 %
+     - 1.9 %
+   * - ss
+     - -40 C
+     - 709.7 mV
+     - 713.9 mV
+     - 0.6 %
+     - 34.95 %
+     - 35.26 %
+     - 0.9 %
+   * - ss
+     - 27 C
+     - 697.2 mV
+     - 705.4 mV
+     - 1.2 %
+     - 34.60 %
+     - 35.06 %
+     - 1.3 %
+   * - ss
+     - 125 C
+     - 646.5 mV
+     - 656.8 mV
+     - 1.6 %
+     - 33.87 %
+     - 34.46 %
+     - 1.7 %
+   * - ff
+     - -40 C
+     - 742.7 mV
+     - 753.4 mV
+     - 1.4 %
+     - 46.41 %
+     - 47.06 %
+     - 1.4 %
+   * - ff
+     - 27 C
+     - 699.7 mV
+     - 714.3 mV
+     - 2.0 %
+     - 46.82 %
+     - 47.56 %
+     - 1.6 %
+   * - ff
+     - 125 C
+     - 638.6 mV
+     - 657.3 mV
+     - 2.8 %
+     - 48.04 %
+     - 49.06 %
+     - 2.1 %
+
+The prediction runs lower than the simulation at every point, by 0.6 to 2.8 %. MODEL_ROWS
+
+The same check on the sizing tests/cases/layout_random_53.toml, with unequal devices between the grid points, ran
+outside CI at commit 9106c85 and stayed within 0.0 to 1.4 % for hold SNM and 0.4 to 2.9 % for write trip.

@@ -231,6 +231,18 @@ samples of the specification. Every bench runs both stored values and reports th
      - benches/leakage.sp
      - Hold mode with BL, BLB and RBL at VDD. The figure is the sum of the currents drawn from VDD and the three bitline
        sources, for the worse stored value.
+   * - assist.rise_pp
+     - benches/assist.sp
+     - The write of the write trip bench, run once with both tails on and once with the tail under the rising node
+       open, RW low for a write of 0 and LW low for a write of 1. A cell that has flipped with its tail open before
+       the bitline moves has an assisted trip of 100 %. The figure is the assisted trip less the trip with both tails
+       on, in points of VDD, for the worse direction. A direction whose cell flips early with both tails on gives no
+       rise.
+   * - model.snm_error_pct, model.trip_error_pct
+     - girsa.model, running benches/hold.sp and benches/write.sp
+     - GIRSA's prediction of hold SNM and write trip for the corner, temperature and supply of the run, from the sizes
+       of the extracted netlist, against the two benches on that netlist. Each figure is the difference in percent of
+       the simulated value. "GIRSA prediction" describes the prediction.
 
 The search for the retention voltage does not assume that the cell holds at every supply above its answer. A cell
 that loses its state over a band of supplies wider than one step is caught at the top of that band.
