@@ -23,7 +23,7 @@ First review
      - The fault tail_short gets two entries: tail_short_lvs fails lvs, and tail_short_assist fails the own row
        assisted_write of finding 10. The cell is not changed to catch it. The write trip method makes no claim about
        a cell with an open tail.
-     - The faults run in the sign-off of ``.ci/run`` on commit 9106c85, as listed in "sram10t bit cell", section
+     - The faults run in the sign-off of ``.ci/run`` on commit 63b1d6b, as listed in "sram10t bit cell", section
        Planted faults.
    * - 2
      - The weak read stack fault (MRS at W 0.42 um, L 1 um) still meets read_swing.
@@ -54,9 +54,9 @@ First review
      - high
      - The fit takes Vt against source-bulk voltage and output conductance, and each device is evaluated at its own
        terminal voltages.
-     - ``girsa check-model`` in ``.ci/run`` on commit 9106c85 held the write trip of the schematic within 2.1 % at
-       all nine points, and the model_trip row of the same run within RESULT_TRIP on the extracted cell, as listed in
-       "GIRSA prediction", section Results.
+     - ``girsa check-model`` in ``.ci/run`` on commit 63b1d6b held the write trip of the schematic within 2.1 % at
+       all nine points, and the model_trip row of the sign-off run of commit 63b1d6b within 2.1 % on the extracted
+       cell, as listed in "GIRSA prediction", section Results.
    * - 7
      - The fit tables are made only at the sizing's geometries and nowhere in CI.
      - high
@@ -67,14 +67,15 @@ First review
      - Model agreement on the schematic is never checked once a layout exists.
      - medium
      - CI runs ``girsa check-model`` on the schematic netlist at the nine corner and temperature points.
-     - The run of ``.ci/run`` on commit 9106c85 passed ``girsa check-model netlists/sram10t_cell.spice``, with the
+     - The run of ``.ci/run`` on commit 63b1d6b passed ``girsa check-model netlists/sram10t_cell.spice``, with the
        largest error 2.8 %, for hold SNM at ff and 125 C.
    * - 9
      - The CI budget was estimated from runs that load the kit through its combined library file.
      - high
      - The budget is kept as runs times measured seconds.
-     - The sign-off run of ``.ci/run`` on commit f63702d measured the cell rows and the two crossing rows at 58 CPU
-       minutes, listed in "sram10t bit cell", section Run time. The pattern runs of the macro are not timed yet.
+     - The run of ``.ci/run`` on commit 63b1d6b took 104 CPU minutes, listed in "sram10t bit cell", section Run
+       time. That is about an hour on 2 cores, over the 45 minutes set here, and the pattern runs of the macro are not
+       timed yet. The retention search and the assist bench take three quarters of it.
 
 Second review
 -------------
@@ -142,7 +143,9 @@ measurements and to the sizing reader.
      - high
      - The own row assisted_write holds the rise of the write trip that the open tail gives, at least 20 points of
        VDD, over 40 samples at every corner, -40 C and 125 C.
-     - RESULT_ASSIST
+     - The sign-off run of ``.ci/run`` on commit 63b1d6b met assisted_write with 37.6 points of VDD at worst, at sf
+       and 125 C, over 400 samples from 37.6 to 77.9 points. The fault tail_short_assist fails the row with a rise of
+       0 in every sample.
    * - 11
      - At fs and 1.62 V the cell's write trip fell to 18.3 % of VDD, and its retention voltage reached 698.1 mV.
      - high

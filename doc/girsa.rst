@@ -125,7 +125,7 @@ netlist and prints model.snm_error_pct and model.trip_error_pct.
 Results
 -------
 
-The figures below come from the run of ``HOME= bash .ci/run`` on a clean clone of commit 9106c85.
+The figures below come from the run of ``HOME= bash .ci/run`` on a clean clone of commit 63b1d6b.
 
 The fit's error is the rms of the relative current error over the grid points above 1 nA of one geometry. The cell's
 own size, W 0.42 um and L 0.15 um, is among the hardest to fit, as the short nfet near threshold bends more than the
@@ -245,7 +245,9 @@ nine parameters can follow.
      - 49.06 %
      - 2.1 %
 
-The prediction runs lower than the simulation at every point, by 0.6 to 2.8 %. MODEL_ROWS
+The prediction runs lower than the simulation at every point, by 0.6 to 2.8 %. On the extracted cell, the sign-off
+rows model_snm and model_trip of the same run gave the same errors at the same points, at most 2.8 % and 2.1 %, both
+at ff and 125 C, since the wiring capacitance of the extraction does not move a DC figure.
 
 The same check on the sizing tests/cases/layout_random_53.toml, with unequal devices between the grid points, ran
-outside CI at commit 9106c85 and stayed within 0.0 to 1.4 % for hold SNM and 0.4 to 2.9 % for write trip.
+outside CI at commit 63b1d6b and stayed within 0.0 to 1.4 % for hold SNM and 0.4 to 2.9 % for write trip.

@@ -341,11 +341,12 @@ Row 0 is at the bottom and column 0 at the left. At the first sizing the array i
 Results
 -------
 
-The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit f63702d. Every
-figure was simulated on the netlist extracted from the layout, with wiring capacitance, in 40 mismatch samples at each
-corner and temperature. The rows of the specification run at tt, ss and ff, at -40 C and 125 C, and leakage at tt and
-27 C only. The two crossing rows hold the cell to the same limits at fs, 1.62 V, -40 C and 125 C. The worst value of
-all runs is given.
+The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit 63b1d6b. Every
+figure was simulated on the netlist extracted from the layout, with wiring capacitance. The mismatch rows run 40
+samples at each corner and temperature. The rows of the specification run at tt, ss and ff, at -40 C and 125 C, and
+leakage at tt and 27 C only. The two crossing rows hold the cell to the same limits at fs, 1.62 V, -40 C and 125 C.
+The assist row runs at all five corners, and the model rows run without mismatch at tt, ss and ff and -40, 27 and
+125 C. The worst value of all runs is given.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +399,24 @@ all runs is given.
      - fs, 1.62 V, 125 C
      - 211 to 698 mV
      - met
+   * - assisted_write
+     - at least 20 points of VDD
+     - 37.6 points
+     - sf, 1.62 V, 125 C
+     - 37.6 to 77.9 points
+     - met
+   * - model_snm
+     - at most 15 %
+     - 2.8 %
+     - ff, 125 C
+     - 0.6 to 2.8 %
+     - met
+   * - model_trip
+     - at most 15 %
+     - 2.1 %
+     - ff, 125 C
+     - 0.9 to 2.1 %
+     - met
 
 The cell misses its write trip at fs with the low supply, and the row stays on the pending list until the cell is
 refined. Its retention voltage at fs meets the limit by 1.9 mV.
@@ -406,8 +425,8 @@ Run time
 --------
 
 The same run, on 8 cores shared by the whole run, gives the seconds of each simulation as the time between the first
-and the last file that it wrote. The retention search runs ngspice 7 to 10 times for each sample and takes most of the
-time.
+and the last file that it wrote. The retention search runs ngspice 7 to 10 times for each sample, and the assist bench
+runs four DC sweeps, so these two take most of the time.
 
 .. list-table::
    :header-rows: 1
@@ -418,23 +437,64 @@ time.
      - CPU minutes
    * - hold
      - 240
-     - 1.3
-     - 5.2
+     - 1.1
+     - 4.5
    * - write
      - 320
-     - 1.8
-     - 9.3
+     - 1.6
+     - 8.8
    * - retention
      - 320
-     - 8.0
-     - 42.8
+     - 8.9
+     - 47.3
    * - leakage
      - 40
      - 0.5
-     - 0.3
+     - 0.4
+   * - assist
+     - 400
+     - 4.5
+     - 29.9
+   * - model
+     - 9
+     - 6.7
+     - 1.0
 
-The whole of ``.ci/run`` took 8 minutes 44 seconds. The four benches add up to 58 CPU minutes, so on 2 cores they
-would take about 29 minutes. That figure is an estimate, as no run on 2 cores was made.
+The planted faults took 9.2 minutes of wall time. tail_short_assist runs the assist row again and set that time,
+while pullup_wide took 3.7 minutes beside it. The whole of ``.ci/run`` took 22 minutes 47 seconds and 104 CPU minutes. On
+2 cores it would take about an hour, which is over the 45 minutes that the first design review set for 2 cores. That
+figure is an estimate, as no run on 2 cores was made.
+
+The assist bench needs its 1000 points. Run at 250 points by ``signoff sim signoff/sram10t.toml assist --at
+points=250`` at commit 63b1d6b, it moved sample 14 at sf and -40 C by 2.9 points, as the coarse sweep passed the fold
+of one direction and flipped 3 % of VDD late. At 1000, 2000 and 4000 points that sample gave 46.87, 46.88 and 46.88
+points.
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults/ that the sign-off applies to a copy of the project, which then must fail the
+check named. The cell itself is never changed to catch a fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What the patch does
+     - Must fail
+     - Result in the run of commit 63b1d6b
+   * - pullup_wide
+     - MPR four times wider in the sizing, rebuilt into the netlists and the layout
+     - write_trip
+     - caught, 5.97 % of VDD at ss, 125 C, with 55 of 240 samples below 20 %
+   * - tail_short_lvs
+     - met1 from the VSS contact across MTL to its drain, so that TL is tied to VSS
+     - lvs
+     - caught, LVS finds no TL in the cell, and each LW port of the array short of 7 nfet gates
+   * - tail_short_assist
+     - the same patch
+     - assisted_write
+     - caught, a rise of 0 points in every sample, as the open tail no longer opens anything
 
 Known limits
 ------------
@@ -445,5 +505,11 @@ commit f63702d, samples 18 and 30 of 40 at ff and 125 C lost their stored 1 in t
 write bench counts each such direction in write.early_flips and takes the trip of the other direction. No row holds
 the cell in this condition. In the macro, WL rises together with WE, which drives both bitlines of every column, so
 the cell then holds no data that the write does not replace.
+
+In 3 of the 400 assist runs of the sign-off run of commit 63b1d6b, all at -40 C, ngspice reached an operating point
+of one sweep only through its transient fallback, and the sign-off notes it. In samples 40 at sf and at fs this was
+the write of 1 with LW low, where the open tail leaves the left pull-down stack without a DC path to VSS. In sample 30
+at sf it was the write of 0 with both tails on. The figures of those runs lie inside the range of the other samples of
+their corner.
 
 Antenna rules are not checked.

@@ -74,3 +74,13 @@ def test_a_folder_at_an_output_name_writes_neither_file(tmp_path, command, name)
     refused(run, f"girsa: cannot write {out / name}: Is a directory")
     assert list(out.iterdir()) == [out / name]
     assert list((out / name).iterdir()) == []
+
+
+@pytest.mark.parametrize("words, message", [
+    (["predict", "--corner", "nokit"], "no corner nokit"),
+    (["start", "--corner", "nokit"], "no corner nokit"),
+    (["predict", "--netlist", "tests/cases/retention_no_cell.spice"], "no subcircuit sram10t_cell"),
+    (["check-model", "tests/cases/retention_no_cell.spice"], "no subcircuit sram10t_cell"),
+])
+def test_prediction_commands_refuse_bad_input_in_one_line(tmp_path, words, message):
+    refused(girsa(*words, "--fit", str(tmp_path / "fit")), message)

@@ -22,7 +22,7 @@ Two commands build and check everything:
 | `make` | creates the virtual environment .venv from requirements.txt, fits the device tables into build/fit, writes the netlists and the layouts from design/sram10t.toml into build/, and prints the cell's simulated figures at the typical corner |
 | `make test` | runs the pytest suite, `girsa check-model` on the committed cell netlist and then `signoff run signoff/sram10t.toml`, the whole sign-off that CI runs |
 
-Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set (`make test CORES=2`). On a clean clone of commit f63702d with 8 cores, after `make`, `HOME= make test` took 7 minutes 36 seconds, of which the pytest suite took 38 seconds. Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
+Both run `signoff` on as many cores as `nproc` gives, or on CORES when it is set (`make test CORES=2`). On a clean clone of commit 63b1d6b with 8 cores, `HOME= bash .ci/run`, which runs `make` and `make test`, took 22 minutes 47 seconds, of which the pytest suite took 38 seconds and the sign-off run about 21 minutes. Only a sign-off run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
 
 ## GIRSA commands
 
