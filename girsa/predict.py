@@ -1,15 +1,18 @@
 import fcntl
 import re
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from girsa import cell, device, measure, sizing
 from girsa.device import FitError
+from girsa.measure import MeasureError
 
 POINTS = 201
 HALVINGS = 26
-TRIP_HALVINGS = 13
+TRIP_RESOLUTION = 1e-4
+TRIP_HALVINGS = 16
 STATE_PASSES = 6
 
 
@@ -88,8 +91,16 @@ def bisect(function, low, high, halvings):
     return (low + high) / 2
 
 
-def inverter(model, side, vin, bitline, word, tail_gate):
-    """The output of one half of the latch for each input voltage, with its access device on the bitline.
+def tail_node(model, pull_down, tail, gate, output):
+    """The node between a pull-down and its tail switch, which is on, where the two carry one current."""
+    def excess(node):
+        return model.current(tail, model.vdd, node, 0.0, 0.0) - model.current(pull_down, gate, output, node, 0.0)
+    return bisect(excess, np.zeros_like(output), output, HALVINGS)
+
+
+def inverter(model, side, vin, bitline, word):
+    """The output of one half of the latch for each input voltage, with both tails on and its access device on the
+    bitline.
 
     side "left" drives Q from QB through MPL, MNL and MTL, with MAL to BL; side "right" drives QB from Q through MPR,
     MNR and MTR, with MAR to BLB.
@@ -98,13 +109,8 @@ def inverter(model, side, vin, bitline, word, tail_gate):
     vdd = model.vdd
     vin = np.asarray(vin, dtype=float)
 
-    def tail_node(vout):
-        def excess(node):
-            return model.current(tail, tail_gate, node, 0.0, 0.0) - model.current(pull_down, vin, vout, node, 0.0)
-        return bisect(excess, np.zeros_like(vin), vout, HALVINGS)
-
     def leaving(vout):
-        node = tail_node(vout)
+        node = tail_node(model, pull_down, tail, vin, vout)
         return (model.current(pull_up, vin, vout, vdd, vdd) + model.current(pull_down, vin, vout, node, 0.0)
                 - model.current(access, word, bitline, vout, 0.0))
 
@@ -113,12 +119,12 @@ def inverter(model, side, vin, bitline, word, tail_gate):
 
 def right_curve(model, blb, word):
     sweep = np.linspace(0.0, model.vdd, POINTS)
-    return list(zip(sweep, inverter(model, "right", sweep, blb, word, model.vdd)))
+    return list(zip(sweep, inverter(model, "right", sweep, blb, word)))
 
 
 def left_curve(model, bl, word):
     sweep = np.linspace(0.0, model.vdd, POINTS)
-    return list(zip(inverter(model, "left", sweep, bl, word, model.vdd), sweep))
+    return list(zip(inverter(model, "left", sweep, bl, word), sweep))
 
 
 def hold_snm(model):
@@ -147,14 +153,11 @@ def write_trip(model):
         if holds(high, 0.0):
             trips[name] = 0.0
             continue
-        low, high_end = 0.0, vdd
-        for _ in range(TRIP_HALVINGS):
-            middle = (low + high_end) / 2
-            if holds(high, middle):
-                high_end = middle
-            else:
-                low = middle
-        trips[name] = 100 * (low + high_end) / 2 / vdd
+        try:
+            level = measure.bisect(partial(holds, high), vdd, 0.0, TRIP_RESOLUTION * vdd, TRIP_HALVINGS)
+        except MeasureError as error:
+            raise PredictError(f"the {name[:5]} search: {error}") from None
+        trips[name] = 100 * level / vdd
     return trips | {"trip_pct": min(trips.values())}
 
 
@@ -190,27 +193,21 @@ def load_table(folder, corner):
 
 
 def state(model, high):
-    """Q, QB and the tail nodes TL and TR of the cell in hold, holding Q high or low."""
+    """Q, QB and the left tail node TL of the cell in hold, holding Q high or low."""
     vdd = model.vdd
     q, qb = (np.array([vdd]), np.array([0.0])) if high else (np.array([0.0]), np.array([vdd]))
     for _ in range(STATE_PASSES):
-        q = inverter(model, "left", qb, vdd, 0.0, vdd)
-        qb = inverter(model, "right", q, vdd, 0.0, vdd)
+        q = inverter(model, "left", qb, vdd, 0.0)
+        qb = inverter(model, "right", q, vdd, 0.0)
     if (q[0] > qb[0]) != high:
         raise PredictError(f"the cell does not hold Q {'high' if high else 'low'} at {vdd:g} V")
-
-    def tail(pull_down, tail_device, gate, output):
-        def excess(node):
-            return model.current(tail_device, vdd, node, 0.0, 0.0) - model.current(pull_down, gate, output, node, 0.0)
-        return bisect(excess, np.zeros(1), output, HALVINGS)
-
-    return q, qb, tail("MNL", "MTL", qb, q), tail("MNR", "MTR", q, qb)
+    return q, qb, tail_node(model, "MNL", "MTL", qb, q)
 
 
 def leakage(model, high):
     """Current drawn from VDD, BL, BLB and RBL in hold, in amperes."""
     vdd = model.vdd
-    q, qb, tl, tr = state(model, high)
+    q, qb, tl = state(model, high)
 
     def excess(node):
         return model.current("MRS", q, node, tl, 0.0) - model.current("MRA", 0.0, vdd, node, 0.0)

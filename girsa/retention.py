@@ -18,20 +18,6 @@ CHUNK = 8
 BUTTERFLY = Path(__file__).resolve().parent.parent / "benches" / "hold.sp"
 
 
-def butterfly_deck(header, netlist, supply):
-    body = BUTTERFLY.read_text().split("\n", 1)[1]
-    return "\n".join([
-        f"retention trial at {supply:.4f} V",
-        f".include {header}",
-        f".include {netlist}",
-        body,
-        # a later .param wins, so these set the supply and a coarser sweep for every trial
-        f".param vdd={supply:.6f} points={POINTS}",
-        ".end",
-        "",
-    ])
-
-
 def circuit():
     """The lines of the butterfly bench before its control block, and the sources in them that sit at the supply."""
     lines = BUTTERFLY.read_text().splitlines()[1:]
@@ -79,14 +65,6 @@ def sweep_deck(header, netlist, supplies):
     ])
 
 
-def failure(place, error):
-    """One line on a failed ngspice run, with the first error that its log names."""
-    log = place / "ngspice.out"
-    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
-    found = next((line for line in lines if spice.ERRORS.search(line)), None)
-    return " ".join((str(error) if found is None else f"ngspice failed in {place}: {found}").split())
-
-
 def opened(place, supply):
     try:
         right, left, _ = post.butterfly(place, supply)
@@ -108,28 +86,19 @@ def sweep(folder, header, netlist, supplies, runs=None):
         try:
             spice.run(place, sweep_deck(header, netlist, chunk), "sweep.sp")
         except spice.SpiceError as error:
-            raise MeasureError(failure(place, error)) from None
+            raise MeasureError(str(error)) from None
         for number, supply in enumerate(chunk, 1):
             yield opened(place / f"step{number}", supply)
-
-
-def simulate(folder, header, netlist, supply, trial):
-    place = folder / f"trial{trial}"
-    shutil.rmtree(place, ignore_errors=True)
-    try:
-        spice.run(place, butterfly_deck(header, netlist, supply), "butterfly.sp")
-    except spice.SpiceError as error:
-        raise MeasureError(f"trial at {supply:.4f} V: {failure(place, error)}") from None
-    return opened(place, supply)
 
 
 def retention(folder, header, netlist, vdd):
     """The lowest supply found with both lobes open, and the number of ngspice runs that it took."""
     trials, sweeps = [], []
 
+    # a trial of the bisection is a sweep of one supply in a folder of its own
     def is_open(supply):
         trials.append(supply)
-        return simulate(folder, header, netlist, supply, len(trials))
+        return next(sweep(folder / f"trial{len(trials)}", header, netlist, [supply]))
 
     are_open = partial(sweep, folder, header, netlist, runs=sweeps)
     try:

@@ -22,15 +22,6 @@ def need_ngspice():
         pytest.fail("ngspice is not on the PATH")
 
 
-def test_deck_sets_the_trial_supply_last(tmp_path):
-    deck = retention.butterfly_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 0.3125)
-    lines = deck.splitlines()
-    assert lines[0].startswith("retention trial")
-    assert "dc vq 0 $&stop $&step" in deck
-    assert lines[-1] == ".end"
-    assert lines[-2] == f".param vdd=0.312500 points={retention.POINTS}"
-
-
 def test_sweep_deck_alters_every_supply_source_and_never_resets(tmp_path):
     deck = retention.sweep_deck(tmp_path / "header.spice", tmp_path / "cells.spice", [1.8, 1.75, 0.02])
     lines = [line.strip() for line in deck.splitlines()]
@@ -190,7 +181,7 @@ def test_sweep_runs_a_chunk_only_when_its_first_verdict_is_read(tmp_path):
     assert len(runs) == 2
 
 
-def test_sweep_keeps_the_mismatch_sample_of_single_runs(tmp_path):
+def test_a_sweep_keeps_the_mismatch_sample_of_a_run_of_one_supply(tmp_path):
     need_ngspice()
     headers = {}
     for seed in (7, 8):
@@ -200,15 +191,15 @@ def test_sweep_keeps_the_mismatch_sample_of_single_runs(tmp_path):
     list(retention.sweep(tmp_path / "seed7", headers[7], CELL, supplies))
 
     for trial, (step, supply) in enumerate(((2, 0.8), (3, 0.45)), 1):
-        retention.simulate(tmp_path / "seed7", headers[7], CELL, supply, trial)
+        list(retention.sweep(tmp_path / "seed7" / f"trial{trial}", headers[7], CELL, [supply]))
         swept = lobes_in(tmp_path / "seed7" / "sweep1" / f"step{step}", supply)
-        single = lobes_in(tmp_path / "seed7" / f"trial{trial}", supply)
+        single = lobes_in(tmp_path / "seed7" / f"trial{trial}" / "sweep1" / "step1", supply)
         print(f"seed 7 at {supply} V: lobes {swept[0] * 1e3:.3f} and {swept[1] * 1e3:.3f} mV in the sweep, "
               f"{single[0] * 1e3:.3f} and {single[1] * 1e3:.3f} mV alone")
         assert swept == pytest.approx(single, abs=1e-4)
 
     # another sample must differ by more than the tolerance, or the check above would prove nothing about mismatch
-    retention.simulate(tmp_path / "seed8", headers[8], CELL, 0.45, 1)
-    other = lobes_in(tmp_path / "seed8" / "trial1", 0.45)
+    list(retention.sweep(tmp_path / "seed8", headers[8], CELL, [0.45]))
+    other = lobes_in(tmp_path / "seed8" / "sweep1" / "step1", 0.45)
     print(f"seed 8 at 0.45 V: lobes {other[0] * 1e3:.3f} and {other[1] * 1e3:.3f} mV")
     assert max(abs(a - b) for a, b in zip(other, swept)) > 1e-3
