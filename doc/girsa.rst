@@ -101,7 +101,7 @@ of the cell at one corner, temperature and supply.
        access device leaks to its bitline at VDD. The butterfly of the two curves is measured as the hold bench
        measures it.
    * - write.trip_pct
-     - WL high and both tails on. The bitline on the side that holds 1 is bisected to 0.012 % of VDD for the lowest
+     - WL high and both tails on. The bitline on the side that holds 1 is bisected to 0.01 % of VDD for the lowest
        level at which the lobe of the stored value is still open. A cell that has lost its value with both bitlines
        at VDD is an error.
    * - retention.drv_mv
@@ -248,6 +248,11 @@ nine parameters can follow.
 The prediction runs lower than the simulation at every point, by 0.6 to 2.8 %. On the extracted cell, the sign-off
 rows model_snm and model_trip of the same run gave the same errors at the same points, at most 2.8 % and 2.1 %, both
 at ff and 125 C, since the wiring capacitance of the extraction does not move a DC figure.
+
+The write trip search now uses the bisection that the retention search uses and reports the upper end of its last
+interval, where it reported the middle before. ``girsa check-model netlists/sram10t_cell.spice``, run outside CI at
+commit 9db3f8c, gave predicted trips 0.01 points higher at tt and -40 C, tt and 125 C, and ss and -40 C, and a trip
+error of 0.8 % at ss and -40 C. Every other figure of the table was unchanged.
 
 The same check on the sizing tests/cases/layout_random_53.toml, with unequal devices between the grid points, ran
 outside CI at commit 63b1d6b and stayed within 0.0 to 1.4 % for hold SNM and 0.4 to 2.9 % for write trip.
