@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 SIZING := design/sram10t.toml
+SIX_T := design/sram6t.toml
 CONFIG := signoff/sram10t.toml
 CORES ?= $(shell nproc)
 PIP := $(BIN)/pip install --no-cache-dir --disable-pip-version-check -q
@@ -10,7 +11,7 @@ FIT := build/fit
 CORNERS := $(shell $(PYTHON) -c 'from girsa import spice; print(*spice.corners())' 2>/dev/null)
 TABLES := $(CORNERS:%=$(FIT)/%.json)
 
-.PHONY: all venv fit netlists layout report test pytest check-model signoff clean FORCE
+.PHONY: all venv fit netlists layout report test pytest check-model signoff refine clean FORCE
 
 all: fit netlists layout report
 
@@ -38,6 +39,7 @@ $(FIT)/corners.txt: FORCE | venv
 # the committed netlists are rebuilt here, and signoff holds them equal
 netlists: venv
 	$(BIN)/girsa netlist --sizing $(SIZING) --out build/netlists
+	$(BIN)/girsa netlist --sizing $(SIX_T) --out build/netlists
 
 layout: venv
 	$(BIN)/girsa layout --sizing $(SIZING) --out build/gds
@@ -55,6 +57,13 @@ check-model: netlists fit
 
 signoff: netlists layout fit
 	signoff run $(CONFIG) -j $(CORES)
+
+# not part of the build: the searches take about half an hour on 8 cores, and their results are committed
+refine: fit
+	$(BIN)/girsa start --out build/start.toml
+	$(BIN)/girsa refine --start build/start.toml --out $(SIZING) -j $(CORES)
+	$(BIN)/girsa start --cell sram6t_cell --out build/start6t.toml
+	$(BIN)/girsa refine --start build/start6t.toml --out $(SIX_T) -j $(CORES)
 
 clean:
 	rm -rf build

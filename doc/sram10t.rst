@@ -11,7 +11,8 @@ section 2, drawn here in a planar 130 nm process, where the paper used 14 nm Fin
 Devices
 -------
 
-The sizes come from design/sram10t.toml, in um. The first sizing uses the smallest device of the models everywhere.
+The sizes come from design/sram10t.toml, in um, which ``girsa refine`` wrote as described in "GIRSA refinement". It
+lengthens the pull-ups and widens the pull-downs and access devices slightly from the all-minimum first sizing.
 GIRSA accepts widths from 0.42 to 1.68 um and lengths from 0.15 to 1 um, on the 0.005 um grid of the layout, and refuses
 any other size with a one-line message. The netlist gives each size exactly as the layout draws it.
 
@@ -33,14 +34,14 @@ any other size with a one-line message. The netlist gives each size exactly as t
      - VDD
      - VDD
      - 0.42
-     - 0.15
+     - 0.28
    * - MNL
      - left pull-down
      - Q
      - QB
      - TL
      - VSS
-     - 0.42
+     - 0.44
      - 0.15
    * - MTL
      - left tail switch and read stack tail
@@ -57,14 +58,14 @@ any other size with a one-line message. The netlist gives each size exactly as t
      - VDD
      - VDD
      - 0.42
-     - 0.15
+     - 0.28
    * - MNR
      - right pull-down
      - QB
      - Q
      - TR
      - VSS
-     - 0.42
+     - 0.44
      - 0.15
    * - MTR
      - right tail switch
@@ -80,7 +81,7 @@ any other size with a one-line message. The netlist gives each size exactly as t
      - WL
      - Q
      - VSS
-     - 0.42
+     - 0.44
      - 0.15
    * - MAR
      - right access
@@ -88,7 +89,7 @@ any other size with a one-line message. The netlist gives each size exactly as t
      - WL
      - QB
      - VSS
-     - 0.42
+     - 0.44
      - 0.15
    * - MRS
      - read device gated by Q

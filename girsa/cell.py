@@ -40,6 +40,23 @@ def device(name):
     raise KeyError(f"{NAME} has no device {name}")
 
 
+SIX_T = "sram6t_cell"
+
+SIX_T_PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
+
+SIX_T_DEVICES = (
+    Device("MPL", "pfet", "Q", "QB", "VDD", "VDD"),
+    Device("MNL", "nfet", "Q", "QB", "VSS", "VSS"),
+    Device("MPR", "pfet", "QB", "Q", "VDD", "VDD"),
+    Device("MNR", "nfet", "QB", "Q", "VSS", "VSS"),
+    Device("MAL", "nfet", "BL", "WL", "Q", "VSS"),
+    Device("MAR", "nfet", "BLB", "WL", "QB", "VSS"),
+)
+
+PORTS_OF = {NAME: PORTS, SIX_T: SIX_T_PORTS}
+DEVICES_OF = {NAME: DEVICES, SIX_T: SIX_T_DEVICES}
+
+
 ARRAY = "sram10t_array8x8"
 ROWS = 8
 COLUMNS = 8

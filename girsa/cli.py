@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -17,10 +18,12 @@ def replace(files):
 
 
 def run_netlist(args):
-    sizes = sizing.load(args.sizing)
+    name, sizes = sizing.load_cell(args.sizing)
     out = Path(args.out)
-    replace([(out / f"{cell.NAME}.spice", netlist.cell_text(sizes, args.sizing).encode()),
-             (out / f"{cell.ARRAY}.spice", netlist.array_text(args.sizing).encode())])
+    files = [(out / f"{name}.spice", netlist.cell_text(sizes, args.sizing, name).encode())]
+    if name == cell.NAME:
+        files.append((out / f"{cell.ARRAY}.spice", netlist.array_text(args.sizing).encode()))
+    replace(files)
 
 
 def run_layout(args):
@@ -43,9 +46,9 @@ def run_start(args):
     read, write = start.read_bound(supply, vtn), start.write_bound(supply, vtn, vtp, ratio)
     bounds = (f"{args.corner} at {args.temp:g} C and {supply:g} V: Vtn {vtn:.3f} V, Vtp {vtp:.3f} V, mobility ratio "
               f"{ratio:.2f}, access over pull-down at most {read:.3f}, pull-up over access at most {write:.3f}")
-    sizes = start.first_sizing(supply, vtn, vtp, ratio)
+    sizes = start.first_sizing(supply, vtn, vtp, ratio, args.cell)
     print(bounds)
-    replace([(Path(args.out), start.text(sizes, device.table_path(args.fit, args.corner), bounds).encode())])
+    replace([(Path(args.out), start.text(sizes, device.table_path(args.fit, args.corner), bounds, args.cell).encode())])
 
 
 def run_predict(args):
@@ -76,7 +79,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="girsa", description="sizes, netlists and layouts of the sram10t cell and array")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    step = commands.add_parser("netlist", help="write the schematic netlists of the cell and the array from a sizing")
+    step = commands.add_parser("netlist", help="write the schematic netlist of the cell of a sizing, and of the array for sram10t_cell")
     step.add_argument("--sizing", default=SIZING)
     step.add_argument("--out", default="netlists")
     step.set_defaults(run=run_netlist)
@@ -99,8 +102,25 @@ def main(argv=None):
     step.add_argument("--fit", default=FIT)
     step.add_argument("--corner", default="tt")
     step.add_argument("--temp", type=float, default=27.0)
+    step.add_argument("--cell", choices=tuple(cell.DEVICES_OF), default=cell.NAME)
     step.add_argument("--out", default="build/start.toml")
     step.set_defaults(run=run_start)
+
+    from girsa import refine
+
+    step = commands.add_parser("refine", help="search the smallest sizing that meets every cell row with margin")
+    step.add_argument("--start", default="build/start.toml", help="the sizing the search starts from")
+    step.add_argument("--out", default=SIZING)
+    step.add_argument("--from", dest="begin", choices=("start", "random"), default="start")
+    step.add_argument("--compare", action="store_true", help="run the search from the start and from a random sizing")
+    step.add_argument("--seed", type=int, default=refine.BUDGET["seed"])
+    step.add_argument("--population", type=int, default=refine.BUDGET["population"],
+                      help="members of the population for each varied size")
+    step.add_argument("--generations", type=int, default=refine.BUDGET["generations"])
+    step.add_argument("--rounds", type=int, default=refine.BUDGET["rounds"], help="rounds of the closing pattern search")
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    step.add_argument("--runs", default="build/runs/refine")
+    step.set_defaults(run=refine.command)
 
     step = commands.add_parser("predict", help="predict the cell's figures from the fitted devices, without ngspice")
     source = step.add_mutually_exclusive_group()

@@ -10,9 +10,9 @@ def microns(nanometres):
     return f"{whole}.{part:03d}".rstrip("0").rstrip(".")
 
 
-def cell_text(sizes, source):
-    lines = [f"* written by girsa netlist from {source}", f".subckt {cell.NAME} {' '.join(cell.PORTS)}"]
-    for one in cell.DEVICES:
+def cell_text(sizes, source, name=cell.NAME):
+    lines = [f"* written by girsa netlist from {source}", f".subckt {name} {' '.join(cell.PORTS_OF[name])}"]
+    for one in cell.DEVICES_OF[name]:
         size = sizes[one.name]
         w, l = microns(sizing.nm(size.w)), microns(sizing.nm(size.l))
         lines.append(f"X{one.name} {one.drain} {one.gate} {one.source} {one.bulk} {one.model} w={w} l={l}")

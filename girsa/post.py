@@ -88,7 +88,7 @@ def write(folder, supply=None):
     return figures | {"early_flips": len(early), "trip_pct": min(figures.values())}
 
 
-def leakage(folder, supply=None):
+def leakage(folder, supply=None, sources=("vdd", "vbl", "vblb", "vrbl")):
     figures = {}
     for state in (0, 1):
         name = f"leak{state}.txt"
@@ -96,7 +96,7 @@ def leakage(folder, supply=None):
         ran_at(table, name, supply)
         if not holds(table, bool(state)):
             raise MeasureError(f"{name}: the cell did not hold q {'high' if state else 'low'}")
-        currents = [measure.column(table, f"i({source})")[0] for source in ("vdd", "vbl", "vblb", "vrbl")]
+        currents = [measure.column(table, f"i({source})")[0] for source in sources]
         drawn = measure.supply_current(currents)
         if drawn <= 0:
             raise MeasureError(f"{name}: the cell gives {-drawn * 1e12:.4g} pA back to its sources, so a current has the wrong sign")

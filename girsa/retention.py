@@ -18,21 +18,21 @@ CHUNK = 8
 BUTTERFLY = Path(__file__).resolve().parent.parent / "benches" / "hold.sp"
 
 
-def circuit():
+def circuit(butterfly=BUTTERFLY):
     """The lines of the butterfly bench before its control block, and the sources in them that sit at the supply."""
-    lines = BUTTERFLY.read_text().splitlines()[1:]
+    lines = Path(butterfly).read_text().splitlines()[1:]
     starts = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
     if not starts:
-        raise MeasureError(f"{BUTTERFLY} has no .control block")
+        raise MeasureError(f"{butterfly} has no .control block")
     lines = lines[:starts[0]]
     sources = [words[0] for words in map(str.split, lines) if words and words[0][0] in "vV" and words[-1] == "{vdd}"]
     if not sources:
-        raise MeasureError(f"{BUTTERFLY} has no source at {{vdd}}")
+        raise MeasureError(f"{butterfly} has no source at {{vdd}}")
     return lines, sources
 
 
-def sweep_deck(header, netlist, supplies):
-    lines, sources = circuit()
+def sweep_deck(header, netlist, supplies, butterfly=BUTTERFLY):
+    lines, sources = circuit(butterfly)
     return "\n".join([
         f"retention sweep from {supplies[0]:.4f} to {supplies[-1]:.4f} V",
         f".include {header}",
@@ -73,7 +73,7 @@ def opened(place, supply):
         raise MeasureError(f"{place} at {supply:.4f} V: {error}") from None
 
 
-def sweep(folder, header, netlist, supplies, runs=None):
+def sweep(folder, header, netlist, supplies, runs=None, butterfly=BUTTERFLY):
     """Verdicts for the supplies in order, from one ngspice run for each CHUNK of them, run only as they are read."""
     for first in range(0, len(supplies), CHUNK):
         chunk = supplies[first:first + CHUNK]
@@ -84,23 +84,23 @@ def sweep(folder, header, netlist, supplies, runs=None):
         if runs is not None:
             runs.append(place)
         try:
-            spice.run(place, sweep_deck(header, netlist, chunk), "sweep.sp")
+            spice.run(place, sweep_deck(header, netlist, chunk, butterfly), "sweep.sp")
         except spice.SpiceError as error:
             raise MeasureError(str(error)) from None
         for number, supply in enumerate(chunk, 1):
             yield opened(place / f"step{number}", supply)
 
 
-def retention(folder, header, netlist, vdd):
+def retention(folder, header, netlist, vdd, butterfly=BUTTERFLY):
     """The lowest supply found with both lobes open, and the number of ngspice runs that it took."""
     trials, sweeps = [], []
 
     # a trial of the bisection is a sweep of one supply in a folder of its own
     def is_open(supply):
         trials.append(supply)
-        return next(sweep(folder / f"trial{len(trials)}", header, netlist, [supply]))
+        return next(sweep(folder / f"trial{len(trials)}", header, netlist, [supply], butterfly=butterfly))
 
-    are_open = partial(sweep, folder, header, netlist, runs=sweeps)
+    are_open = partial(sweep, folder, header, netlist, runs=sweeps, butterfly=butterfly)
     try:
         lowest = measure.descend(are_open, is_open, vdd, FLOOR, STEP, RESOLUTION, LEVELS, HALVINGS)
     except MeasureError as error:

@@ -59,27 +59,35 @@ def dimension(path, name, key, value, low, high):
     return nanometres / 1000
 
 
-def load(path):
+def load(path, name=cell.NAME):
+    return load_cell(path, name)[1]
+
+
+def load_cell(path, name=None):
+    """The cell named by a sizing file and the sizes of its devices. A name, where given, is the only cell accepted."""
     path = Path(path)
     table = read(path)
-    if table.get("cell") != cell.NAME:
-        raise SizingError(f"{path}: cell must be {cell.NAME}")
+    found = table.get("cell")
+    if name is not None and found != name:
+        raise SizingError(f"{path}: cell must be {name}")
+    if not isinstance(found, str) or found not in cell.DEVICES_OF:
+        raise SizingError(f"{path}: cell must be one of {', '.join(cell.DEVICES_OF)}")
     given = table.get("device", {})
     if not isinstance(given, dict):
         raise SizingError(f"{path}: device must be a table of the cell's devices")
-    wanted = [one.name for one in cell.DEVICES]
+    wanted = [one.name for one in cell.DEVICES_OF[found]]
     if unknown := sorted(set(given) - set(wanted)):
-        raise SizingError(f"{path}: no device {', '.join(unknown)} in {cell.NAME}")
+        raise SizingError(f"{path}: no device {', '.join(unknown)} in {found}")
     if missing := [name for name in wanted if name not in given]:
         raise SizingError(f"{path}: no size for {', '.join(missing)}")
 
     sizes = {}
-    for name in wanted:
-        entry = given[name]
+    for device in wanted:
+        entry = given[device]
         if not isinstance(entry, dict):
-            raise SizingError(f"{path}: {name} needs a table of w and l in um")
+            raise SizingError(f"{path}: {device} needs a table of w and l in um")
         if set(entry) != {"w", "l"}:
-            raise SizingError(f"{path}: {name} needs w and l in um, and nothing else")
-        sizes[name] = Size(dimension(path, name, "w", entry["w"], MIN_WIDTH, MAX_WIDTH),
-                           dimension(path, name, "l", entry["l"], MIN_LENGTH, MAX_LENGTH))
-    return sizes
+            raise SizingError(f"{path}: {device} needs w and l in um, and nothing else")
+        sizes[device] = Size(dimension(path, device, "w", entry["w"], MIN_WIDTH, MAX_WIDTH),
+                             dimension(path, device, "l", entry["l"], MIN_LENGTH, MAX_LENGTH))
+    return found, sizes

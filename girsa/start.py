@@ -49,22 +49,24 @@ def up_to_grid(width):
     return max(sizing.MIN_WIDTH, steps * sizing.GRID)
 
 
-def first_sizing(vdd, vtn, vtp, mobility_ratio):
+def first_sizing(vdd, vtn, vtp, mobility_ratio, name=cell.NAME):
     """The smallest cell that meets both bounds with the access devices, the pull-ups and the read stack at the
-    minimum size. The pull-downs and tails share one width, so that each pair meets the read bound together."""
+    minimum size. In the 10T cell the pull-downs and tails share one width, so that each pair meets the read bound
+    together."""
     ratio_limit = read_bound(vdd, vtn)
     if aspect(MINIMUM) / aspect(MINIMUM) > write_bound(vdd, vtn, vtp, mobility_ratio):
         raise PredictError("a minimum pull-up is too strong for a minimum access device to write the cell")
 
     # series pair of equal width W at minimum length gives W / (2 L) as one device
-    width = up_to_grid(2 * MINIMUM.l * aspect(MINIMUM) / ratio_limit)
+    stack = 2 if name == cell.NAME else 1
+    width = up_to_grid(stack * MINIMUM.l * aspect(MINIMUM) / ratio_limit)
     if width > sizing.MAX_WIDTH:
         raise PredictError(f"the pull-downs would need W {width:g} um, above the {sizing.MAX_WIDTH} um GIRSA accepts")
     strong = sizing.Size(width, MINIMUM.l)
-    return {one.name: strong if one.name in ("MNL", "MNR", "MTL", "MTR") else MINIMUM for one in cell.DEVICES}
+    return {one.name: strong if one.name in ("MNL", "MNR", "MTL", "MTR") else MINIMUM for one in cell.DEVICES_OF[name]}
 
 
-def text(sizes, source, bounds):
-    lines = [f"# written by girsa start from {source}", f"# {bounds}", f'cell = "{cell.NAME}"', "", "[device]"]
+def text(sizes, source, bounds, name=cell.NAME):
+    lines = [f"# written by girsa start from {source}", f"# {bounds}", f'cell = "{name}"', "", "[device]"]
     lines += [f"{name} = {{ w = {size.w:g}, l = {size.l:g} }}" for name, size in sizes.items()]
     return "\n".join(lines) + "\n"

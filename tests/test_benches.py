@@ -169,6 +169,9 @@ def test_leakage_against_single_devices(tmp_path):
     assert figures["cell_pa"] == pytest.approx(max(expected.values()), rel=0.3)
 
 
+# listed miss: below its retention voltage the refined cell drifts for far longer than the 500 us dip at 27 C, so the
+# dip to 0.7 times that voltage keeps both states; the operating points below hold the figure instead
+@pytest.mark.xfail(strict=True, reason="the refined cell keeps its state through a 500 us dip below its retention voltage")
 def test_retention_against_supply_dips(tmp_path, monkeypatch):
     supply = corner_supply()
     (tmp_path / ".spiceinit").write_text(spice.START)
@@ -200,5 +203,29 @@ def test_retention_against_supply_dips(tmp_path, monkeypatch):
 
     kept = {(held, factor): final_state(table, instance, supply) == held for instance, held, factor in cases}
     print(f"retention: search {lowest * 1e3:.1f} mV, states kept after dips to 1.3 and 0.7 times {kept}")
+    assert kept[1, 1.3] and kept[0, 1.3]
+    assert not (kept[1, 0.7] and kept[0, 0.7])
+
+
+def test_retention_against_operating_points_from_each_state(tmp_path, monkeypatch):
+    supply = corner_supply()
+    (tmp_path / ".spiceinit").write_text(spice.START)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    header = tmp_path / "header.sp"
+    header.write_text(spice.header(CORNER, temp=TEMP))
+    lowest, _ = retention.retention(tmp_path / "search", header, CELL, supply)
+
+    # one cell a deck, as a cell that fails to converge from its nodeset makes ngspice drop every other nodeset
+    kept = {}
+    for held in (1, 0):
+        for factor in (1.3, 0.7):
+            level = factor * lowest
+            lines = ["xcell vdd vdd vdd vdd vdd vss vss vdd vss sram10t_cell", f"vdd vdd 0 {level:.6f}", "vss vss 0 0",
+                     f".nodeset v(xcell.q)={held * level:.6f} v(xcell.qb)={(1 - held) * level:.6f}"]
+            table = run_deck(tmp_path / f"held{held}at{round(factor * 10)}", "retention by operating points", lines,
+                             "op", ["v(xcell.q)", "v(xcell.qb)"])
+            q, qb = measure.column(table, "v(xcell.q)")[0], measure.column(table, "v(xcell.qb)")[0]
+            kept[held, factor] = (q - qb) * (1 if held else -1) > level / 2
+    print(f"retention: search {lowest * 1e3:.1f} mV, states kept at 1.3 and 0.7 times {kept}")
     assert kept[1, 1.3] and kept[0, 1.3]
     assert not (kept[1, 0.7] and kept[0, 0.7])

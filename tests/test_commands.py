@@ -25,7 +25,7 @@ def refused(run, message):
 @pytest.mark.parametrize("case, message", [
     ("tests/cases/sizing_absent.toml", "no such sizing file"),
     ("tests/cases/sizing_garbled.toml", "Expected ']'"),
-    ("tests/cases/sizing_other_cell.toml", "cell must be sram10t_cell"),
+    ("tests/cases/sizing_other_cell.toml", "cell must be"),
     ("tests/cases/sizing_unknown_device.toml", "no device MXX"),
     ("tests/cases/sizing_missing_device.toml", "no size for MRA"),
     ("tests/cases/sizing_off_grid.toml", "MRS w = 0.421 um is off the 0.005 um grid"),
@@ -84,3 +84,29 @@ def test_a_folder_at_an_output_name_writes_neither_file(tmp_path, command, name)
 ])
 def test_prediction_commands_refuse_bad_input_in_one_line(tmp_path, words, message):
     refused(girsa(*words, "--fit", str(tmp_path / "fit")), message)
+
+
+def test_the_netlist_of_a_6t_sizing_is_the_6t_cell_alone(tmp_path):
+    run = girsa("netlist", "--sizing", "tests/cases/sram6t_minimum.toml", "--out", str(tmp_path))
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == f"wrote {tmp_path / 'sram6t_cell.spice'}\n"
+    lines = (tmp_path / "sram6t_cell.spice").read_text().splitlines()
+    assert lines[1] == ".subckt sram6t_cell BL BLB WL VDD VSS" and len(lines) == 9
+
+
+def test_the_layout_of_a_6t_sizing_is_refused(tmp_path):
+    refused(girsa("layout", "--sizing", "tests/cases/sram6t_minimum.toml", "--out", str(tmp_path / "out")),
+            "girsa: tests/cases/sram6t_minimum.toml: cell must be sram10t_cell")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tests/cases/sizing_absent.toml", "no such sizing file"),
+    ("tests/cases/sizing_other_cell.toml", "cell must be one of sram10t_cell, sram6t_cell"),
+    ("tests/cases/sizing_cell_list.toml", "cell must be one of sram10t_cell, sram6t_cell"),
+    ("tests/cases/sizing_off_grid.toml", "MRS w = 0.421 um is off the 0.005 um grid"),
+])
+def test_refine_refuses_a_bad_start_and_writes_nothing(tmp_path, case, message):
+    out = tmp_path / "refined.toml"
+    run = girsa("refine", "--start", case, "--out", str(out), "--runs", str(tmp_path / "runs"))
+    refused(run, f"girsa: {case}: {message}")
+    assert not out.exists()

@@ -431,6 +431,12 @@ def draw(sizes):
     return layout
 
 
+def area(sizes):
+    """Bounding box of every drawn layer in um2, as sign-off measures a cell's area."""
+    layout = draw(sizes)
+    return layout.top_cell().dbbox().area()
+
+
 def gds(layout):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"

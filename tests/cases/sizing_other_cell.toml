@@ -1,5 +1,5 @@
-# test case: a sizing of another cell
-cell = "sram6t_cell"
+# test case: a sizing of a cell that GIRSA does not know
+cell = "sram8t_cell"
 
 [device]
 MPL = { w = 0.42, l = 0.15 }
