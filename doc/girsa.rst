@@ -82,7 +82,9 @@ Each pull-down and its tail switch act in series as one device of 1 / (L/W of th
 Vtp and the mobility ratio are those of minimum devices in the fit table of the chosen corner and temperature, tt and
 27 C unless given. The access devices, pull-ups and read stack stay at the minimum size, and the pull-downs and tails
 share the smallest width on the layout grid that meets the read bound. In this cell the read bound protects a cell
-whose word line is high while its bitlines stay at VDD, as in the columns that a write does not select.
+whose word line is high while its bitlines stay at VDD, as in the columns that a write does not select. For the 6T
+reference cell, ``girsa start --cell sram6t_cell`` applies the same bounds to pull-downs without tails. ``girsa
+refine`` starts from this sizing, as described in "GIRSA refinement".
 
 Prediction
 ----------
@@ -256,3 +258,7 @@ error of 0.8 % at ss and -40 C. Every other figure of the table was unchanged.
 
 The same check on the sizing tests/cases/layout_random_53.toml, with unequal devices between the grid points, ran
 outside CI at commit 63b1d6b and stayed within 0.0 to 1.4 % for hold SNM and 0.4 to 2.9 % for write trip.
+
+On the refined cell, ``girsa check-model netlists/sram10t_cell.spice`` in the run of ``HOME= bash .ci/run`` on a clean
+clone of commit 68773f8 stayed within 0.1 to 1.4 % for hold SNM and 0.6 to 1.6 % for write trip, both largest at ff
+and 125 C. The rows model_snm and model_trip of its sign-off gave at most 1.4 % and 1.6 % on the extracted cell.

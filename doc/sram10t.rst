@@ -160,9 +160,9 @@ Operation
      - BLB
      - RBL
    * - hold
-     - 0
-     - 0
-     - 1
+     - 240
+     - 0.9
+     - 3.7
      - 1
      - 1
      - 1
@@ -292,7 +292,8 @@ The gate of MRS, MNR and MPR is one straight poly line that carries Q. Q and QB 
 n-well. TL runs in local interconnect, and TR crosses it on a short met1 jumper. The cell holds its own n-well tap
 beside the pull-up strip and its own substrate tap at the left edge. WL, RWL, VDD and VSS run across the full width
 on met1, and BL, BLB, RBL, LW and RW run across the full height on met2, so the cell tiles by mirroring about either
-edge. At the first sizing the cell is 2.895 um wide and 3.745 um high.
+edge. At the first sizing the cell is 2.895 um wide and 3.745 um high, and at the refined sizing 3.04 um wide and
+3.765 um high.
 
 The generator draws each shape as it is meant to be, with no merging or resizing after drawing. Where a gate is longer
 than the poly column that joins it to its cross-coupling pad, its endcap stops short of the pad by less than the poly
@@ -337,12 +338,13 @@ instance line for each cell.
      - the VSS rail of every row, through a via at the strap
 
 Row 0 is at the bottom and column 0 at the left. At the first sizing the array is 24.02 um wide, straps included, and
-29.96 um high, 719.6 um2 in all.
+29.96 um high, 719.6 um2 in all. At the refined sizing it is 25.18 um wide and 30.12 um high, 758.4 um2 in all.
 
 Results
 -------
 
-The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit 63b1d6b. Every
+The figures below come from the sign-off run of ``HOME= bash .ci/run`` on a clean clone of commit 68773f8, on the
+refined sizing. Every
 figure was simulated on the netlist extracted from the layout, with wiring capacitance. The mismatch rows run 40
 samples at each corner and temperature. The rows of the specification run at tt, ss and ff, at -40 C and 125 C, and
 leakage at tt and 27 C only. The two crossing rows hold the cell to the same limits at fs, 1.62 V, -40 C and 125 C.
@@ -360,72 +362,75 @@ The assist row runs at all five corners, and the model rows run without mismatch
      - State
    * - hold_snm
      - at least 250 mV at 1.8 V
-     - 552 mV
+     - 558 mV
      - ff, 125 C
-     - 552 to 795 mV
+     - 558 to 780 mV
      - met
    * - write_trip
      - at least 20 % of VDD
-     - 24.5 %
-     - ss, 1.62 V, 125 C
-     - 24.5 to 57.7 %
+     - 28.6 %
+     - ss, 1.62 V, -40 C
+     - 28.6 to 63.9 %
      - met
    * - retention
-     - at most 700 mV
-     - 520 mV
-     - ss, 125 C
-     - 139 to 520 mV
+     - 320
+     - 7.7
+     - 40.8
+     - 149 to 498 mV
      - met
    * - leakage
-     - at most 200 pA
-     - 60.6 pA
-     - tt, 27 C
-     - 17.0 to 60.6 pA
+     - 40
+     - 0.5
+     - 0.3
+     - 13.3 to 21.3 pA
      - met
    * - cell_area
      - at most 15 um2
-     - 10.84 um2
+     - 11.45 um2
      - bounding box
      -
      - met
    * - crossing_fs_write
      - at least 20 % of VDD
-     - 18.8 %
-     - fs, 1.62 V, 125 C
-     - 18.8 to 36.2 %, 3 of 80 samples below 20 %
-     - missed, pending
+     - 24.1 %
+     - fs, 1.62 V, -40 C
+     - 24.1 to 39.4 %
+     - met
    * - crossing_fs_retention
      - at most 700 mV
-     - 698.1 mV
+     - 488.8 mV
      - fs, 1.62 V, 125 C
-     - 211 to 698 mV
+     - 320 to 489 mV
      - met
    * - assisted_write
      - at least 20 points of VDD
-     - 37.6 points
+     - 31.5 points
      - sf, 1.62 V, 125 C
-     - 37.6 to 77.9 points
+     - 31.5 to 70.6 points
      - met
    * - model_snm
      - at most 15 %
-     - 2.8 %
+     - 1.4 %
      - ff, 125 C
-     - 0.6 to 2.8 %
+     - 0.1 to 1.4 %
      - met
    * - model_trip
      - at most 15 %
-     - 2.1 %
+     - 1.6 %
      - ff, 125 C
-     - 0.9 to 2.1 %
+     - 0.6 to 1.6 %
      - met
 
-The cell misses its write trip at fs with the low supply, and the row stays on the pending list until the cell is
-refined. Its retention voltage at fs meets the limit by 1.9 mV.
+The refined cell meets every row, the two crossing rows included. The all-minimum first sizing, in the sign-off run
+of commit 63b1d6b, missed crossing_fs_write with 18.8 % and met crossing_fs_retention by 1.9 mV. The longer pull-ups
+moved those two rows to 24.1 % and 488.8 mV, and leakage from 60.6 to 21.3 pA, for 0.6 um2 of area. Hold SNM and
+write trip grew slightly, and assisted_write fell from 37.6 to 31.5 points, as the static trip that it starts from is
+higher.
 
 Run time
 --------
 
-The same run, on 8 cores shared by the whole run, gives the seconds of each simulation as the time between the first
+The same run of commit 68773f8, on 8 cores shared by the whole run, gives the seconds of each simulation as the time between the first
 and the last file that it wrote. The retention search runs ngspice 7 to 10 times for each sample, and the assist bench
 runs four DC sweeps, so these two take most of the time.
 
@@ -442,8 +447,8 @@ runs four DC sweeps, so these two take most of the time.
      - 4.5
    * - write
      - 320
-     - 1.6
-     - 8.8
+     - 1.3
+     - 7.0
    * - retention
      - 320
      - 8.9
@@ -454,17 +459,17 @@ runs four DC sweeps, so these two take most of the time.
      - 0.4
    * - assist
      - 400
-     - 4.5
-     - 29.9
+     - 3.8
+     - 25.0
    * - model
      - 9
-     - 6.7
-     - 1.0
+     - 5.2
+     - 0.8
 
-The planted faults took 9.2 minutes of wall time. tail_short_assist runs the assist row again and set that time,
-while pullup_wide took 3.7 minutes beside it. The whole of ``.ci/run`` took 22 minutes 47 seconds and 104 CPU minutes. On
-2 cores it would take about an hour, which is over the 45 minutes that the first design review set for 2 cores. That
-figure is an estimate, as no run on 2 cores was made.
+The planted faults took 9.0 minutes of wall time. tail_short_assist runs the assist row again and set that time. The
+whole of ``.ci/run`` took 21 minutes 3 seconds and 107 CPU minutes. On 2 cores it would take about an hour, which is
+over the 45 minutes that the first design review set for 2 cores. That figure is an estimate, as no run on 2 cores was
+made.
 
 The assist bench needs its 1000 points. Run at 250 points by ``signoff sim signoff/sram10t.toml assist --at
 points=250`` at commit 63b1d6b, it moved sample 14 at sf and -40 C by 2.9 points, as the coarse sweep passed the fold
@@ -483,11 +488,15 @@ check named. The cell itself is never changed to catch a fault.
    * - Fault
      - What the patch does
      - Must fail
-     - Result in the run of commit 63b1d6b
+     - Result in the run of commit 68773f8
    * - pullup_wide
      - MPR four times wider in the sizing, rebuilt into the netlists and the layout
      - write_trip
-     - caught, 5.97 % of VDD at ss, 125 C, with 55 of 240 samples below 20 %
+     - caught, 18.36 % of VDD at ss, 125 C, with 1 of 240 samples below 20 %
+   * - pullup_wide_crossing
+     - the same patch
+     - crossing_fs_write
+     - caught, 13.06 % of VDD at fs, 125 C, with 3 of 80 samples below 20 %
    * - tail_short_lvs
      - met1 from the VSS contact across MTL to its drain, so that TL is tied to VSS
      - lvs
@@ -496,6 +505,10 @@ check named. The cell itself is never changed to catch a fault.
      - the same patch
      - assisted_write
      - caught, a rise of 0 points in every sample, as the open tail no longer opens anything
+
+On the all-minimum first sizing, in the run of commit 63b1d6b, pullup_wide gave 5.97 % with 55 of 240 samples below
+20 %. The longer pull-up of the refined cell leaves the wide fault only just past the write_trip limit, so the entry
+pullup_wide_crossing holds it at the fs crossing as well, where a cell is hardest to write.
 
 Known limits
 ------------
@@ -507,10 +520,10 @@ write bench counts each such direction in write.early_flips and takes the trip o
 the cell in this condition. In the macro, WL rises together with WE, which drives both bitlines of every column, so
 the cell then holds no data that the write does not replace.
 
-In 3 of the 400 assist runs of the sign-off run of commit 63b1d6b, all at -40 C, ngspice reached an operating point
-of one sweep only through its transient fallback, and the sign-off notes it. In samples 40 at sf and at fs this was
-the write of 1 with LW low, where the open tail leaves the left pull-down stack without a DC path to VSS. In sample 30
-at sf it was the write of 0 with both tails on. The figures of those runs lie inside the range of the other samples of
-their corner.
+In 8 of the 400 assist runs and 1 of the 320 write runs of the sign-off run of commit 68773f8, all at -40 C, ngspice
+reached an operating point of one sweep only through its transient fallback, and the sign-off notes it. These are
+samples 1, 17 and 25 at sf, 6, 9, 13 and 21 at ss, and 35 at tt in the assist row, and sample 35 at tt in write_trip.
+The figures of those runs lie inside the range of the other samples of their corner. The all-minimum cell, in the run
+of commit 63b1d6b, needed the fallback in 3 assist runs.
 
 Antenna rules are not checked.

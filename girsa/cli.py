@@ -110,7 +110,7 @@ def main(argv=None):
 
     step = commands.add_parser("refine", help="search the smallest sizing that meets every cell row with margin")
     step.add_argument("--start", default="build/start.toml", help="the sizing the search starts from")
-    step.add_argument("--out", default=SIZING)
+    step.add_argument("--out", help="design/sram10t.toml or design/sram6t.toml by the cell of the start")
     step.add_argument("--from", dest="begin", choices=("start", "random"), default="start")
     step.add_argument("--compare", action="store_true", help="run the search from the start and from a random sizing")
     step.add_argument("--seed", type=int, default=refine.BUDGET["seed"])

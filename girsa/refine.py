@@ -521,6 +521,7 @@ def text(book, trial, command, start_source):
 
 def command(args):
     name, start = sizing.load_cell(args.start)
+    out = args.out or ("design/sram10t.toml" if name == cell.NAME else "design/sram6t.toml")
     rows = spec_rows(name)
     budget = (f"--seed {args.seed} --population {args.population} --generations {args.generations} "
               f"--rounds {args.rounds}")
@@ -542,8 +543,8 @@ def command(args):
     print(report(book, chosen))
     source = f"{args.start}" if starts[0] == "start" else f"a random sizing of seed {args.seed}"
     line = f"girsa refine --start {args.start} {budget}" + (" --from random" if starts[0] == "random" else "")
-    netlist.replace_file(args.out, text(book, chosen, line, source).encode())
-    print(f"wrote {args.out}")
+    netlist.replace_file(out, text(book, chosen, line, source).encode())
+    print(f"wrote {out}")
     return 0
 
 
