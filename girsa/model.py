@@ -15,24 +15,13 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 
 
-def bench_body(name):
-    lines = (BENCHES / f"{name}.sp").read_text().splitlines()
-    return "\n".join(lines[1:])
-
-
 def simulate(folder, header_text, netlist, supply):
     """Hold SNM in mV and write trip in percent of VDD from the project's own benches on one netlist."""
     folder = Path(folder)
-    netlist = Path(netlist).resolve()
     figures = {}
     for name, read in (("hold", post.hold), ("write", post.write)):
         place = folder / name
-        deck = "\n".join([f"{name} bench for the model check", header_text,
-                          f".include {netlist}", bench_body(name), ".end", ""])
-        try:
-            spice.run(place, deck)
-        except spice.SpiceError as error:
-            raise MeasureError(str(error)) from None
+        spice.run_bench(place, BENCHES / f"{name}.sp", header_text, netlist, f"{name} bench for the model check")
         figures |= read(place, supply)
     return {"snm_mv": figures["snm_mv"], "trip_pct": figures["trip_pct"]}
 

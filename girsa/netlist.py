@@ -5,16 +5,11 @@ from pathlib import Path
 from girsa import cell, sizing
 
 
-def microns(nanometres):
-    whole, part = divmod(nanometres, 1000)
-    return f"{whole}.{part:03d}".rstrip("0").rstrip(".")
-
-
 def cell_text(sizes, source, name=cell.NAME):
     lines = [f"* written by girsa netlist from {source}", f".subckt {name} {' '.join(cell.PORTS_OF[name])}"]
     for one in cell.DEVICES_OF[name]:
         size = sizes[one.name]
-        w, l = microns(sizing.nm(size.w)), microns(sizing.nm(size.l))
+        w, l = sizing.microns(sizing.nm(size.w)), sizing.microns(sizing.nm(size.l))
         lines.append(f"X{one.name} {one.drain} {one.gate} {one.source} {one.bulk} {one.model} w={w} l={l}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -3,11 +3,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from girsa import cell, measure, model, netlist, post, sizing, spice
+from girsa import cell, measure, netlist, post, sizing, spice
 from girsa.layout import bitcell
 from girsa.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 SIZING = ROOT / "design" / "sram10t.toml"
 TABLE = "survival.txt"
 RISE = 0.1
@@ -16,13 +17,6 @@ LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0)
 PULL_UPS = ("MPL", "MPR")
 HOLD = ("ff", 125)
 WRITE = ("fs", (-40, 125))
-
-
-def run(folder, deck):
-    try:
-        spice.run(folder, deck)
-    except spice.SpiceError as error:
-        raise MeasureError(str(error)) from None
 
 
 def crossing(time, first, second):
@@ -62,27 +56,14 @@ def read(folder, supply, stop):
 def survival(folder, header_text, netlist_path, supply, stop):
     """Time for which a stored 0 survives with its tail open, and the time for q to rise 100 mV, from the open-tail
     bench run to stop in seconds."""
-    # ngspice takes the last .param of a name, so this one overrides the bench's default stop
-    deck = "\n".join(["open tail bench of the pull-up length study", header_text,
-                      f".include {Path(netlist_path).resolve()}", model.bench_body("open_tail"),
-                      f".param stop={stop:.9g}", ".end", ""])
-    run(folder, deck)
+    spice.run_bench(folder, BENCHES / "open_tail.sp", header_text, netlist_path, "open tail bench",
+                    [f".param stop={stop:.9g}"])
     return read(folder, supply, stop)
 
 
 def write_trip(folder, header_text, netlist_path, supply):
-    deck = "\n".join(["write bench of the pull-up length study", header_text,
-                      f".include {Path(netlist_path).resolve()}", model.bench_body("write"), ".end", ""])
-    run(folder, deck)
+    spice.run_bench(folder, BENCHES / "write.sp", header_text, netlist_path, "write bench of the pull-up length study")
     return post.write(Path(folder), supply)
-
-
-def sizing_text(sizes, length):
-    lines = [f"# the pull-up length study at L {length:g} um", f'cell = "{cell.NAME}"', "", "[device]"]
-    for name, size in sizes.items():
-        w, l = (netlist.microns(sizing.nm(value)) for value in (size.w, size.l))
-        lines.append(f"{name} = {{ w = {w}, l = {l} }}")
-    return "\n".join(lines) + "\n"
 
 
 def prepare(length, folder, base=SIZING):
@@ -92,7 +73,8 @@ def prepare(length, folder, base=SIZING):
     for name in PULL_UPS:
         sizes[name] = sizing.Size(sizes[name].w, length)
     place = Path(folder)
-    netlist.replace_file(place / "sram10t.toml", sizing_text(sizes, length).encode())
+    text = sizing.text(cell.NAME, sizes, [f"the pull-up length study at L {length:g} um"])
+    netlist.replace_file(place / "sram10t.toml", text.encode())
     sizes = sizing.load(place / "sram10t.toml")
     netlist.replace_file(place / f"{cell.NAME}.spice", netlist.cell_text(sizes, place / "sram10t.toml").encode())
     return sizes, place / f"{cell.NAME}.spice"
@@ -170,7 +152,7 @@ def main(argv=None):
         print(heading())
         for row in study(args.lengths, out, args.stop_us * 1e-6, args.jobs, args.sizing):
             print(report_line(*row), flush=True)
-    except (MeasureError, sizing.SizingError, spice.SpiceError) as error:
+    except (MeasureError, sizing.SizingError) as error:
         print(f"girsa.open_tail: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -1,3 +1,4 @@
+import contextlib
 import dataclasses
 import math
 import multiprocessing
@@ -165,13 +166,8 @@ def bench_path(name, bench):
 
 
 def run_bench(folder, name, bench, header_file, netlist_file, supply):
-    text = bench_path(name, bench).read_text().splitlines()
-    deck = "\n".join([f"{bench} bench of a refinement trial", f".include {header_file}", f".include {netlist_file}",
-                      *text[1:], ".end", ""])
-    try:
-        spice.run(folder, deck)
-    except spice.SpiceError as error:
-        raise MeasureError(str(error)) from None
+    spice.run_bench(folder, bench_path(name, bench), f".include {header_file}", netlist_file,
+                    f"{bench} bench of a refinement trial")
     return reader(name, bench)(folder, supply)
 
 
@@ -402,7 +398,7 @@ def search(name, start, rows, folder, seed, population, generations, rounds, fro
     space = Space(name, start)
     first = space.random(seed) if from_random else space.vector(start)
     area = area_row(name)
-    with multiprocessing.Pool(jobs) if jobs > 1 else _NoPool() as pool:
+    with multiprocessing.Pool(jobs) if jobs > 1 else contextlib.nullcontext() as pool:
         book = Search(name, rows, area, folder, pool)
         opening = book.check(space.sizes(first))
         book.note(opening, rows)
@@ -486,14 +482,6 @@ def _unused(vector):
     raise RuntimeError("the search evaluates trials in batches only")
 
 
-class _NoPool:
-    def __enter__(self):
-        return None
-
-    def __exit__(self, *exc):
-        return False
-
-
 def report(book, trial):
     lines = ["row                    worst figure     at                   kept margin  left"]
     verdicts = judge(trial, book.rows, book.area)
@@ -505,9 +493,8 @@ def report(book, trial):
 
 
 def text(book, trial, command, start_source):
-    lines = [f"# written by {command}", f"# started from {start_source}", f'cell = "{book.name}"', "", "[device]"]
-    lines += [f"{name} = {{ w = {size.w:g}, l = {size.l:g} }}" for name, size in trial.sizes.items()]
-    lines += ["", "# the margin kept between each row's limit and its worst nominal figure, and that figure",
+    lines = [sizing.text(book.name, trial.sizes, [f"written by {command}", f"started from {start_source}"])]
+    lines += ["# the margin kept between each row's limit and its worst nominal figure, and that figure",
               "[margin]"]
     verdicts = judge(trial, book.rows, book.area)
     for row in book.rows:

@@ -83,10 +83,7 @@ def sweep(folder, header, netlist, supplies, runs=None, butterfly=BUTTERFLY):
             (place / f"step{number}").mkdir(parents=True)
         if runs is not None:
             runs.append(place)
-        try:
-            spice.run(place, sweep_deck(header, netlist, chunk, butterfly), "sweep.sp")
-        except spice.SpiceError as error:
-            raise MeasureError(str(error)) from None
+        spice.run(place, sweep_deck(header, netlist, chunk, butterfly), "sweep.sp")
         for number, supply in enumerate(chunk, 1):
             yield opened(place / f"step{number}", supply)
 

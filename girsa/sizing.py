@@ -26,6 +26,11 @@ def nm(microns):
     return int(round(microns * 1000))
 
 
+def microns(nanometres):
+    whole, part = divmod(nanometres, 1000)
+    return f"{whole}.{part:03d}".rstrip("0").rstrip(".")
+
+
 def read(path):
     try:
         return tomllib.loads(path.read_text(encoding="utf-8"))
@@ -91,3 +96,10 @@ def load_cell(path, name=None):
         sizes[device] = Size(dimension(path, device, "w", entry["w"], MIN_WIDTH, MAX_WIDTH),
                              dimension(path, device, "l", entry["l"], MIN_LENGTH, MAX_LENGTH))
     return found, sizes
+
+
+def text(name, sizes, comments=()):
+    """A sizing file of a cell, each size exactly as the layout draws it, after comment lines."""
+    lines = [f"# {comment}" for comment in comments] + [f'cell = "{name}"', "", "[device]"]
+    lines += [f"{device} = {{ w = {microns(nm(size.w))}, l = {microns(nm(size.l))} }}" for device, size in sizes.items()]
+    return "\n".join(lines) + "\n"

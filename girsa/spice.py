@@ -4,6 +4,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from girsa.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sram10t.limits.toml"
 CONFIG = ROOT / "signoff" / "sram10t.toml"
@@ -11,7 +13,8 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) abort
 START = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
-class SpiceError(Exception):
+# a failed or unreadable run is a measurement that cannot be made, so callers that report MeasureError catch it as one
+class SpiceError(MeasureError):
     pass
 
 
@@ -87,3 +90,15 @@ def run(folder, deck, name="deck.sp"):
         line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else ""
         raise SpiceError(f"ngspice failed in {folder}: {line or f'exit code {done.returncode}'}")
     return text
+
+
+def bench_body(path):
+    """A bench file without its title line, to follow a caller's title, header and netlist."""
+    return "\n".join(Path(path).read_text().splitlines()[1:])
+
+
+def run_bench(folder, bench, header_text, netlist, title, extra=()):
+    """Runs a bench file on a netlist after a header, with extra lines after the bench, which override its .param
+    values since ngspice takes the last one of a name."""
+    deck = "\n".join([title, header_text, f".include {Path(netlist).resolve()}", bench_body(bench), *extra, ".end", ""])
+    return run(folder, deck)

@@ -67,6 +67,4 @@ def first_sizing(vdd, vtn, vtp, mobility_ratio, name=cell.NAME):
 
 
 def text(sizes, source, bounds, name=cell.NAME):
-    lines = [f"# written by girsa start from {source}", f"# {bounds}", f'cell = "{name}"', "", "[device]"]
-    lines += [f"{name} = {{ w = {size.w:g}, l = {size.l:g} }}" for name, size in sizes.items()]
-    return "\n".join(lines) + "\n"
+    return sizing.text(name, sizes, [f"written by girsa start from {source}", bounds])

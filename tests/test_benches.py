@@ -169,16 +169,22 @@ def test_leakage_against_single_devices(tmp_path):
     assert figures["cell_pa"] == pytest.approx(max(expected.values()), rel=0.3)
 
 
+def searched_retention(folder, monkeypatch):
+    """The supply of the corner and the retention voltage that the search finds for the committed cell there."""
+    supply = corner_supply()
+    (folder / ".spiceinit").write_text(spice.START)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    header = folder / "header.sp"
+    header.write_text(spice.header(CORNER, temp=TEMP))
+    lowest, _ = retention.retention(folder / "search", header, CELL, supply)
+    return supply, lowest
+
+
 # listed miss: below its retention voltage the refined cell drifts for far longer than the 500 us dip at 27 C, so the
 # dip to 0.7 times that voltage keeps both states; the operating points below hold the figure instead
 @pytest.mark.xfail(strict=True, reason="the refined cell keeps its state through a 500 us dip below its retention voltage")
 def test_retention_against_supply_dips(tmp_path, monkeypatch):
-    supply = corner_supply()
-    (tmp_path / ".spiceinit").write_text(spice.START)
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    header = tmp_path / "header.sp"
-    header.write_text(spice.header(CORNER, temp=TEMP))
-    lowest, _ = retention.retention(tmp_path / "search", header, CELL, supply)
+    supply, lowest = searched_retention(tmp_path, monkeypatch)
 
     # Below the retention voltage this cell drifts to a common level near q = qb within some hundreds of
     # microseconds at 27 C, so the dip lasts 500 us. The slow ramps keep every edge resolved at the coarse time step.
@@ -208,12 +214,7 @@ def test_retention_against_supply_dips(tmp_path, monkeypatch):
 
 
 def test_retention_against_operating_points_from_each_state(tmp_path, monkeypatch):
-    supply = corner_supply()
-    (tmp_path / ".spiceinit").write_text(spice.START)
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    header = tmp_path / "header.sp"
-    header.write_text(spice.header(CORNER, temp=TEMP))
-    lowest, _ = retention.retention(tmp_path / "search", header, CELL, supply)
+    supply, lowest = searched_retention(tmp_path, monkeypatch)
 
     # one cell a deck, as a cell that fails to converge from its nodeset makes ngspice drop every other nodeset
     kept = {}

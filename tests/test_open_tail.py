@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from girsa import measure, model, open_tail, sizing, spice
+from girsa import measure, open_tail, sizing, spice
 from girsa.layout import bitcell
 from girsa.measure import MeasureError
 
@@ -81,7 +81,7 @@ def test_rise_of_100_mv_matches_the_charge_over_the_leakage(tmp_path):
     figures = open_tail.survival(tmp_path / "survival", header, cell_netlist, supply, 100e-9)
 
     # the bench's circuit without its initial conditions, with q held at 0 by a source that also measures it
-    lines = model.bench_body("open_tail").splitlines()
+    lines = spice.bench_body(BENCH).splitlines()
     circuit = [line for line in lines[:lines.index(".control")] if not line.lower().startswith(".ic")]
     deck = "\n".join(["leakage and capacitance of q with the tail open", header, f".include {cell_netlist}", *circuit,
                       "vhold xdut.q 0 dc 0 ac 1", ".control", "set wr_vecnames", "set wr_singlescale", "op",

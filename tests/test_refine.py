@@ -1,4 +1,5 @@
 import dataclasses
+import io
 import math
 from pathlib import Path
 
@@ -209,12 +210,18 @@ def test_moves_stay_within_the_bounds():
     assert len(refine.moves(space, middle, 4)) == 16
 
 
+PATTERN_START = [84, 70, 84, 30, 84, 30, 84, 30]
+
+
 class ScoredBook(refine.Search):
     """A search whose trials score the sum of their pull-up length steps while that length is at least 40 steps."""
 
-    def __init__(self, space):
+    def __init__(self, space, start):
         super().__init__(cell.NAME, [], None, "unused")
         self.space = space
+        vector = numpy.array(start, dtype=float)
+        self.trials.append((Trial(space.sizes(vector)), [], True, float(vector.sum())))
+        self.best = self.trials[-1]
 
     def batch(self, sizings):
         scores = []
@@ -231,30 +238,16 @@ class ScoredBook(refine.Search):
 
 def test_the_pattern_search_walks_down_to_the_edge_of_the_feasible_region():
     space = refine.Space(cell.NAME, minimum())
-    book = ScoredBook(space)
-    start = space.sizes(numpy.array([84, 70, 84, 30, 84, 30, 84, 30], dtype=float))
-    book.trials.append((Trial(start), [], True, 496.0))
-    book.best = book.trials[-1]
-    lines = []
-
-    class Out:
-        def write(self, text):
-            lines.append(text)
-
-        def flush(self):
-            pass
-
-    refine.polish(book, space, 20, Out())
+    book = ScoredBook(space, PATTERN_START)
+    out = io.StringIO()
+    refine.polish(book, space, 20, out)
     best = min((entry for entry in book.trials if entry[2]), key=lambda entry: entry[3])
     assert space.vector(best[0].sizes)[1] == 40
-    assert sum("polish round" in line for line in lines) <= 20
+    assert out.getvalue().count("polish round") <= 20
 
 
 def test_the_pattern_search_stops_after_its_rounds():
     space = refine.Space(cell.NAME, minimum())
-    book = ScoredBook(space)
-    start = space.sizes(numpy.array([84, 70, 84, 30, 84, 30, 84, 30], dtype=float))
-    book.trials.append((Trial(start), [], True, 496.0))
-    book.best = book.trials[-1]
-    refine.polish(book, space, 1, open("/dev/null", "w"))
+    book = ScoredBook(space, PATTERN_START)
+    refine.polish(book, space, 1, io.StringIO())
     assert len(book.trials) == 1 + 9
