@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from girsa import cell, netlist, sizing, spice
+from girsa import cell, column, netlist, sizing, spice
 from girsa.measure import MeasureError
 from girsa.predict import PredictError
 from girsa.spice import SpiceError
@@ -23,16 +23,23 @@ def run_netlist(args):
     files = [(out / f"{name}.spice", netlist.cell_text(sizes, args.sizing, name).encode())]
     if name == cell.NAME:
         files.append((out / f"{cell.ARRAY}.spice", netlist.array_text(args.sizing).encode()))
+        periphery = column.load(args.column)
+        files += [(out / file, text.encode()) for file, text in column.texts(periphery, args.column).items()]
     replace(files)
 
 
 def run_layout(args):
-    from girsa.layout import array, bitcell
+    from girsa.layout import array, bitcell, precharge, sense_amp
+    from girsa.layout import column as stack
 
     sizes = sizing.load(args.sizing)
+    periphery = column.load(args.column)
     out = Path(args.out)
     replace([(out / f"{cell.NAME}.gds", bitcell.gds(bitcell.draw(sizes))),
-             (out / f"{cell.ARRAY}.gds", bitcell.gds(array.draw(sizes)))])
+             (out / f"{cell.ARRAY}.gds", bitcell.gds(array.draw(sizes))),
+             (out / f"{column.PRECHARGE}.gds", bitcell.gds(precharge.draw(periphery[column.PRECHARGE], sizes))),
+             (out / f"{column.SENSE_AMP}.gds", bitcell.gds(sense_amp.draw(periphery[column.SENSE_AMP], sizes))),
+             (out / f"{column.COLUMN}.gds", bitcell.gds(stack.draw(sizes, periphery)))])
 
 
 def run_start(args):
@@ -81,11 +88,13 @@ def main(argv=None):
 
     step = commands.add_parser("netlist", help="write the schematic netlist of the cell of a sizing, and of the array for sram10t_cell")
     step.add_argument("--sizing", default=SIZING)
+    step.add_argument("--column", default=column.SIZING, help="the sizing of the column periphery, for a sizing of sram10t_cell")
     step.add_argument("--out", default="netlists")
     step.set_defaults(run=run_netlist)
 
-    step = commands.add_parser("layout", help="draw the GDS of the cell and the array from a sizing")
+    step = commands.add_parser("layout", help="draw the GDS of the cell, the array and the 16-row column from a sizing")
     step.add_argument("--sizing", default=SIZING)
+    step.add_argument("--column", default=column.SIZING, help="the sizing of the column periphery")
     step.add_argument("--out", default="build/gds")
     step.set_defaults(run=run_layout)
 

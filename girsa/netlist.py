@@ -5,14 +5,19 @@ from pathlib import Path
 from girsa import cell, sizing
 
 
-def cell_text(sizes, source, name=cell.NAME):
-    lines = [f"* written by girsa netlist from {source}", f".subckt {name} {' '.join(cell.PORTS_OF[name])}"]
-    for one in cell.DEVICES_OF[name]:
+def subcircuit_text(name, ports, devices, sizes, source):
+    """A subcircuit of devices, each as the layout draws its size."""
+    lines = [f"* written by girsa netlist from {source}", f".subckt {name} {' '.join(ports)}"]
+    for one in devices:
         size = sizes[one.name]
         w, l = sizing.microns(sizing.nm(size.w)), sizing.microns(sizing.nm(size.l))
         lines.append(f"X{one.name} {one.drain} {one.gate} {one.source} {one.bulk} {one.model} w={w} l={l}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def cell_text(sizes, source, name=cell.NAME):
+    return subcircuit_text(name, cell.PORTS_OF[name], cell.DEVICES_OF[name], sizes, source)
 
 
 def array_text(source):

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUTS = {"netlist": ["sram10t_cell.spice", "sram10t_array8x8.spice"], "layout": ["sram10t_cell.gds", "sram10t_array8x8.gds"]}
+PERIPHERY = ["sram10t_precharge.spice", "sram10t_sense_amp.spice", "sram10t_reference.spice", "sram10t_col16.spice"]
+OUTPUTS = {"netlist": ["sram10t_cell.spice", "sram10t_array8x8.spice", *PERIPHERY], "layout": ["sram10t_cell.gds", "sram10t_array8x8.gds", "sram10t_precharge.gds", "sram10t_sense_amp.gds", "sram10t_col16.gds"]}
 EACH_OUTPUT = [(command, name) for command, names in OUTPUTS.items() for name in names]
 
 

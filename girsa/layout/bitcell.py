@@ -81,6 +81,34 @@ class Sheet:
     def cut(self, layer, x, y, size=CT):
         self.box(layer, x, y, x + size, y + size)
 
+    def layout(self, name):
+        """A layout whose top cell, named name, holds the sheet's shapes merged by layer and its labels."""
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(name)
+        for layer, region in self.regions.items():
+            top.shapes(layout.layer(*layer)).insert(region.merged())
+        for layer, label, x, y in self.texts:
+            top.shapes(layout.layer(*layer)).insert(db.Text(label, x, y))
+        return layout
+
+
+def npc_boxes(contacts):
+    """npc rectangles over the poly licons at contacts, each swallowing any neighbour closer than the npc spacing."""
+    boxes = [db.Box(x - NPC, y - NPC, x + CT + NPC, y + CT + NPC) for x, y in contacts]
+    merged = True
+    while merged:
+        merged = False
+        for a in range(len(boxes)):
+            for b in range(a + 1, len(boxes)):
+                if boxes[a].enlarged(2 * NPC_EDGE - 5, 2 * NPC_EDGE - 5).overlaps(boxes[b]):
+                    boxes[a] = boxes[a] + boxes.pop(b)
+                    merged = True
+                    break
+            if merged:
+                break
+    return boxes
+
 
 def rows(width):
     count = max(1, (width - 2 * LICON_INSET + CT) // (2 * CT))
@@ -395,20 +423,8 @@ def draw(sizes):
         sheet.box(rules.MET2, line - LINE // 2, 0, line + LINE // 2, height)
         sheet.text(rules.MET2_LABEL, name, line, height // 2)
 
-    # npc over poly licons, as rectangles that swallow any neighbour closer than the npc spacing
-    boxes = [db.Box(x - NPC, y - NPC, x + CT + NPC, y + CT + NPC) for x, y in sheet.poly_contacts]
-    merged = True
-    while merged:
-        merged = False
-        for a in range(len(boxes)):
-            for b in range(a + 1, len(boxes)):
-                if boxes[a].enlarged(2 * NPC_EDGE - 5, 2 * NPC_EDGE - 5).overlaps(boxes[b]):
-                    boxes[a] = boxes[a] + boxes.pop(b)
-                    merged = True
-                    break
-            if merged:
-                break
-    for one in boxes:
+    # npc over poly licons
+    for one in npc_boxes(sheet.poly_contacts):
         sheet.box(rules.NPC, 0 if one.left < NPC_EDGE else one.left, one.bottom,
                   cell_width if one.right > cell_width - NPC_EDGE else one.right, one.top)
 
@@ -421,14 +437,7 @@ def draw(sizes):
     sheet.regions[rules.NSDM] = (db.Region(db.Box(0, 0, cell_width, split)) - ptap_implant
                                  + db.Region(db.Box(ntap - IMPLANT, split, cell_width, height)))
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell.NAME)
-    for layer, region in sheet.regions.items():
-        top.shapes(layout.layer(*layer)).insert(region.merged())
-    for layer, label, x, y in sheet.texts:
-        top.shapes(layout.layer(*layer)).insert(db.Text(label, x, y))
-    return layout
+    return sheet.layout(cell.NAME)
 
 
 def area(sizes):
