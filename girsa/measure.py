@@ -40,7 +40,7 @@ def column(table, name):
     raise MeasureError(f"no column {name} among {', '.join(table)}")
 
 
-def _interpolate(xs, ys, x):
+def interpolate(xs, ys, x):
     if not xs[0] <= x <= xs[-1]:
         raise MeasureError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}")
     i = min(max(bisect_left(xs, x) - 1, 0), len(xs) - 2)
@@ -81,7 +81,7 @@ def lobes(right, left):
     if not low < high:
         raise MeasureError("the two transfer curves share no diagonal")
     cuts = sorted({c for c in right_c + left_c if low <= c <= high})
-    gaps = [(_interpolate(right_c, right_t, c) - _interpolate(left_c, left_t, c)) / 2 for c in cuts]
+    gaps = [(interpolate(right_c, right_t, c) - interpolate(left_c, left_t, c)) / 2 for c in cuts]
 
     found = {1: 0.0, -1: 0.0}
     start = 0

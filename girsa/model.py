@@ -74,16 +74,17 @@ def report(rows):
 
 def main():
     try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist, supply = spice.command_inputs()
         corner = os.environ["SIGNOFF_CORNER"]
         temp = float(os.environ["SIGNOFF_TEMP"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"girsa.model: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_TEMP and "
-              f"SIGNOFF_VDD ({error})", file=sys.stderr)
+    except KeyError as error:
+        print(f"girsa.model: needs SIGNOFF_CORNER and SIGNOFF_TEMP ({error})", file=sys.stderr)
         return 2
-    if not (math.isfinite(supply) and supply > 0 and math.isfinite(temp)):
-        print("girsa.model: SIGNOFF_VDD and SIGNOFF_TEMP must be finite, and the supply positive", file=sys.stderr)
+    except ValueError as error:
+        print(f"girsa.model: {error}", file=sys.stderr)
+        return 2
+    if not math.isfinite(temp):
+        print(f"girsa.model: SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}, not a temperature", file=sys.stderr)
         return 2
     try:
         header_text = f".include {header}"

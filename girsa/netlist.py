@@ -66,7 +66,3 @@ def replace_files(files):
 
 def replace_file(path, data):
     return replace_files([(path, data)])[0]
-
-
-def write(sizes, source, folder):
-    return replace_file(Path(folder) / f"{cell.NAME}.spice", cell_text(sizes, source).encode())

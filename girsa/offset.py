@@ -1,5 +1,4 @@
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -169,13 +168,9 @@ def figures(offsets):
 
 def main():
     try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"girsa.offset: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})", file=sys.stderr)
-        return 2
-    if not (math.isfinite(supply) and supply > 0):
-        print(f"girsa.offset: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a supply in volts", file=sys.stderr)
+        folder, header, netlist, supply = spice.command_inputs()
+    except ValueError as error:
+        print(f"girsa.offset: {error}", file=sys.stderr)
         return 2
     try:
         offsets = search(simulator(folder, header, netlist, supply))

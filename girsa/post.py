@@ -39,19 +39,25 @@ def swept(table, name, node, start, stop):
     return values
 
 
+def one_supply(levels):
+    """The supply of several tables, each named with the level it ran at, which must be one."""
+    first, *others = levels
+    for name in others:
+        if abs(levels[name] - levels[first]) > 1e-3 * levels[first]:
+            raise MeasureError(f"{first} ran at {levels[first]:g} V and {name} at {levels[name]:g} V")
+    return levels[first]
+
+
 def butterfly(folder, supply=None):
     """Both transfer curves as (q, qb) points and the supply they ran at. Each forced node must run from 0 to that
     supply, and both sweeps must have run at one supply."""
-    curves, levels = [], []
+    curves, levels = [], {}
     for name, forced in (("right.txt", "v(xdut.q)"), ("left.txt", "v(xdut.qb)")):
         table = measure.read_table(folder / name)
-        level = ran_at(table, name, supply)
-        swept(table, name, forced, 0.0, level)
+        levels[name] = ran_at(table, name, supply)
+        swept(table, name, forced, 0.0, levels[name])
         curves.append(points(table))
-        levels.append(level)
-    if abs(levels[0] - levels[1]) > 1e-3 * levels[0]:
-        raise MeasureError(f"right.txt ran at {levels[0]:g} V and left.txt at {levels[1]:g} V")
-    return curves[0], curves[1], levels[0]
+    return curves[0], curves[1], one_supply(levels)
 
 
 def hold(folder, supply=None):
@@ -120,10 +126,7 @@ def assist(folder, supply=None):
         for name in (f"write{direction}.txt", f"assist{direction}.txt"):
             tables[name] = measure.read_table(folder / name)
     levels = {name: ran_at(table, name, supply) for name, table in tables.items()}
-    first = next(iter(levels))
-    for name, level in levels.items():
-        if abs(level - levels[first]) > 1e-3 * levels[first]:
-            raise MeasureError(f"{first} ran at {levels[first]:g} V and {name} at {level:g} V")
+    one_supply(levels)
 
     figures, rises = {}, {}
     for direction, bitline, high in ((0, "bl", True), (1, "blb", False)):

@@ -1,5 +1,3 @@
-import math
-import os
 import shutil
 import sys
 from functools import partial
@@ -107,13 +105,9 @@ def retention(folder, header, netlist, vdd, butterfly=BUTTERFLY):
 
 def main():
     try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"girsa.retention: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})", file=sys.stderr)
-        return 2
-    if not (math.isfinite(vdd) and vdd > 0):
-        print(f"girsa.retention: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a supply in volts", file=sys.stderr)
+        folder, header, netlist, vdd = spice.command_inputs()
+    except ValueError as error:
+        print(f"girsa.retention: {error}", file=sys.stderr)
         return 2
     try:
         lowest, runs = retention(folder, header, netlist, vdd)

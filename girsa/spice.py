@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,22 @@ START = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 # a failed or unreadable run is a measurement that cannot be made, so callers that report MeasureError catch it as one
 class SpiceError(MeasureError):
     pass
+
+
+def command_inputs():
+    """The run folder, header, netlist and supply that signoff gives a bench command."""
+    try:
+        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        text = os.environ["SIGNOFF_VDD"]
+    except KeyError as error:
+        raise ValueError(f"needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})") from None
+    try:
+        supply = float(text)
+    except ValueError:
+        supply = math.nan
+    if not (math.isfinite(supply) and supply > 0):
+        raise ValueError(f"SIGNOFF_VDD is {text!r}, not a supply in volts")
+    return folder, header, netlist, supply
 
 
 def corners():

@@ -18,7 +18,7 @@ def rising_time(time, values, level):
 
 
 def at(time, values, moments):
-    return [measure._interpolate(time, values, moment) for moment in moments]
+    return [measure.interpolate(time, values, moment) for moment in moments]
 
 
 def window(moments, read0, read1, start, margin=MARGIN):

@@ -54,7 +54,8 @@ def label_faults(top):
 @pytest.fixture(params=SIZINGS)
 def drawn(request, tmp_path):
     sizes = SIZINGS[request.param]()
-    path = bitcell.write(sizes, tmp_path)
+    path = tmp_path / f"{cell.NAME}.gds"
+    path.write_bytes(bitcell.gds(bitcell.draw(sizes)))
     layout = db.Layout()
     layout.read(str(path))
     return sizes, path, layout
@@ -62,7 +63,6 @@ def drawn(request, tmp_path):
 
 def test_generator_writes_the_cell(drawn):
     sizes, path, layout = drawn
-    assert path.name == f"{cell.NAME}.gds"
     assert [top.name for top in layout.top_cells()] == [cell.NAME]
 
 

@@ -167,7 +167,7 @@ def test_a_failed_write_keeps_the_old_file_and_leaves_no_temporary(tmp_path, mon
 
     monkeypatch.setattr(Path, "write_bytes", half_written)
     with pytest.raises(OSError) as raised:
-        netlist.write(sizes, "a sizing", tmp_path)
+        netlist.replace_file(path, netlist.cell_text(sizes, "a sizing").encode())
     assert raised.value.filename == str(path)
     assert raised.value.errno == errno.ENOSPC
     assert list(tmp_path.iterdir()) == [path]

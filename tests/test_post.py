@@ -62,6 +62,17 @@ def test_hold_refuses_a_sweep_run_at_half_the_supply():
         post.hold(CASES / "hold_half_supply", 1.8)
 
 
+@pytest.mark.parametrize("levels", [{"a.txt": 1.8, "b.txt": 1.7979}, {"a.txt": 1.7979, "b.txt": 1.8},
+                                    {"a.txt": 1.8, "b.txt": 1.8, "c.txt": 1.62}])
+def test_tables_must_share_one_supply(levels):
+    with pytest.raises(MeasureError, match="ran at"):
+        post.one_supply(levels)
+
+
+def test_tables_within_a_thousandth_share_a_supply():
+    assert post.one_supply({"a.txt": 1.8, "b.txt": 1.7983}) == 1.8
+
+
 def test_hold_refuses_both_sweeps_at_another_supply_than_the_bench(tmp_path):
     butterfly_files(tmp_path, supply=1.62)
     assert post.hold(tmp_path, 1.62)["snm_mv"] > 0
@@ -348,7 +359,8 @@ def test_assist_command_prints_every_figure_and_the_worse_rise():
 def test_assist_rise_against_held_bitline_steps(tmp_path):
     corner, temp = "tt", 27
     supply = spice.corner(corner)["vdd"]
-    cells = netlist.write(sizing.load(CASES / "assist_lopsided.toml"), "assist_lopsided.toml", tmp_path)
+    cells = tmp_path / "sram10t_cell.spice"
+    cells.write_text(netlist.cell_text(sizing.load(CASES / "assist_lopsided.toml"), "assist_lopsided.toml"))
     header = spice.header(corner, temp=temp)
     body = (ROOT / "benches" / "assist.sp").read_text().split("\n", 1)[1]
     spice.run(tmp_path / "bench", "\n".join(["assist bench", header, f".include {cells}", body, ".end", ""]))

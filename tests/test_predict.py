@@ -153,7 +153,7 @@ def signoff_environment(monkeypatch, tmp_path, netlist, **changes):
 
 
 @pytest.mark.parametrize("changes", [{"SIGNOFF_CORNER": None}, {"SIGNOFF_VDD": "1,8"}, {"SIGNOFF_VDD": "nan"},
-                                     {"SIGNOFF_TEMP": "hot"}])
+                                     {"SIGNOFF_TEMP": "hot"}, {"SIGNOFF_TEMP": "nan"}])
 def test_model_bench_needs_its_variables(monkeypatch, tmp_path, capsys, changes):
     signoff_environment(monkeypatch, tmp_path, ROOT / "netlists/sram10t_cell.spice", **changes)
     assert model.main() == 2

@@ -17,7 +17,8 @@ def simulate(folder, title, body, cells):
 
 
 def test_write_trip_of_long_devices_against_held_bitline_steps(tmp_path):
-    cells = netlist.write(sizing.load(CASES / "long_devices.toml"), "long_devices.toml", tmp_path)
+    cells = tmp_path / "sram10t_cell.spice"
+    cells.write_text(netlist.cell_text(sizing.load(CASES / "long_devices.toml"), "long_devices.toml"))
     supply = spice.corner(CORNER)["vdd"]
     simulate(tmp_path / "bench", "write bench", (ROOT / "benches/write.sp").read_text().split("\n", 1)[1], cells)
     figures = post.write(tmp_path / "bench", supply)

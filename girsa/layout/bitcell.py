@@ -1,10 +1,7 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from girsa import cell
 from girsa.layout import rules
-from girsa.netlist import replace_file
 from girsa.sizing import nm
 
 
@@ -450,7 +447,3 @@ def gds(layout):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     return layout.write_bytes(options)
-
-
-def write(sizes, folder):
-    return replace_file(Path(folder) / f"{cell.NAME}.gds", gds(draw(sizes)))
