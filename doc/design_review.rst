@@ -29,8 +29,11 @@ First review
      - The weak read stack fault (MRS at W 0.42 um, L 1 um) still meets read_swing.
      - high
      - read_stack_weak is run once against every row, with one entry for each row it fails, or the read_swing entry
-       kept as a listed miss. Replica devices have their own sizing entries.
-     - Not built yet. It needs sram10t_col16 and the macro.
+       kept as a listed miss. The periphery has its own sizing file, which the patch leaves alone.
+     - Run outside CI against every row on a patched copy of commit 6626116, as listed in "sram10t
+       column", section Planted fault. read_swing still met its limit with 417.5 mV. Only assisted_write failed, with
+       0.70 points in 2 of 400 samples, and the entry read_stack_weak_assist names it. The pattern rows of the macro
+       are not built.
    * - 3
      - While LW is low for a write, unselected cells of the column that store 0 hold it only on node capacitance.
      - medium
@@ -42,14 +45,21 @@ First review
    * - 4
      - A replica that discharges RBLR for as long as RE is high gives no sense window common to every corner.
      - medium
-     - The column study chooses between a replica-timed SAE and a reference that stops at a fixed level.
-     - Not built yet. It comes with the column.
+     - The column uses a reference that stops at a fixed level. RBLR shares its charge with a capacitor emptied
+       during precharge, and a reference column of 16 cells holding 1 gives RBLR the leakage of RBL in a read of 0.
+     - The bench study_reference compared both schemes on the schematic column with 24 fF of wiring a bitline at tt,
+       ss, ff, sf and fs, -40 C and 125 C, as listed in "sram10t column", section Reference study. The window common
+       to every corner ran from 0.28 ns to beyond 58 ns with the fixed level, and from 0.17 to 1.01 ns with the
+       replica. The reference generator is drawn with the macro.
    * - 5
      - Sense amplifier offset (about 64 mV worst of 40 samples at L 0.15 um) exceeds the 50 mV bitline difference.
      - medium
      - Input pair at L of at least 0.5 um. The project's own row sa_offset holds the offset of 40 mismatch samples at
        25 mV or less.
-     - The sa_offset row is in signoff/sram10t.toml and pending until the sense amplifier is drawn.
+     - The input pair is W 1.68 um and L 1 um in two fingers a side, common-centroid with dummies. sa_offset runs the
+       offset bench over 40 samples at tt, ss and ff, -40 C and 125 C, on the extracted amplifier, and met the limit
+       with 21.00 mV at ff and 125 C, as listed in "sram10t column", section Results. The output reset devices, not
+       the input pair, carried the largest share of the offset.
    * - 6
      - The write trip prediction ignores body effect of the access device, whose source sits near 0.7 V.
      - high
@@ -76,7 +86,8 @@ First review
      - The budget is kept as runs times measured seconds.
      - The run of ``.ci/run`` on commit 68773f8 took 107 CPU minutes, listed in "sram10t bit cell", section Run
        time. That is about an hour on 2 cores, over the 45 minutes set here, and the pattern runs of the macro are not
-       timed yet. The retention search and the assist bench take most of it.
+       timed yet. The retention search and the assist bench take most of it. The run of commit 6626116, with the
+       column's benches and a fifth fault, took 41 minutes 30 seconds on 8 cores.
 
 Second review
 -------------

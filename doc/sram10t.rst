@@ -471,6 +471,12 @@ whole of ``.ci/run`` took 21 minutes 3 seconds and 107 CPU minutes. On 2 cores i
 over the 45 minutes that the first design review set for 2 cores. That figure is an estimate, as no run on 2 cores was
 made.
 
+The run of ``HOME= bash .ci/run`` on a clean clone of commit 6626116 added the column's benches and a fifth fault. The
+offset bench ran 240 times at 8.0 s each, 32.0 CPU minutes, and the read bench 40 times at 2.9 s each, 1.9 CPU
+minutes. The five faults took 24 minutes of wall time. Each ran its copy on one core, and read_stack_weak_assist and
+tail_short_assist, which both run the assist row again, took 24 and 17 minutes. The whole of ``.ci/run`` took 41
+minutes 30 seconds, which leaves 18 minutes of the hour on 8 cores and is far over the budget for 2 cores.
+
 The assist bench needs its 1000 points. Run at 250 points by ``signoff sim signoff/sram10t.toml assist --at
 points=250`` at commit 63b1d6b, it moved sample 14 at sf and -40 C by 2.9 points, as the coarse sweep passed the fold
 of one direction and flipped 3 % of VDD late. At 1000, 2000 and 4000 points that sample gave 46.87, 46.88 and 46.88
@@ -505,6 +511,14 @@ check named. The cell itself is never changed to catch a fault.
      - the same patch
      - assisted_write
      - caught, a rise of 0 points in every sample, as the open tail no longer opens anything
+   * - read_stack_weak_assist
+     - MRS at W 0.42 um and L 1 um in the sizing, rebuilt into the netlists and the layouts
+     - assisted_write
+     - added with the column and caught in the run of commit 6626116, 0.70 points at sf, 125 C, with 2 of 400 samples
+       below 20
+
+The weak read stack was run against every row once, and assisted_write was the only row it failed, as "sram10t
+column" lists in its section Planted fault.
 
 On the all-minimum first sizing, in the run of commit 63b1d6b, pullup_wide gave 5.97 % with 55 of 240 samples below
 20 %. The longer pull-up of the refined cell leaves the wide fault only just past the write_trip limit, so the entry
