@@ -156,10 +156,10 @@ offset. The read of 1 has the other fifteen rows at 0, and the read of 0 the oth
 
 The bench benches/study_reference.sp, written by benches/study_reference.py, simulates both schemes on the schematic
 column with 24 fF added to each bitline for the wiring and the junctions of 16 rows, the capacitance of the extracted
-bit cell. ``girsa.window`` reads its waveforms and prints the window of each scheme and the time at which the replica
-fires SAE. The figures below come from ``signoff sim signoff/sram10t.toml study_reference --corner tt,ss,ff,sf,fs
---at temp=-40,125 --schematic`` on commit 6626116.
-Every run lasted 60 ns, and no fixed-level window had closed by then.
+bit cell. Its post script ``python3 -m girsa.post study_reference`` reads the waveforms and prints the window of each
+scheme and the time at which the replica fires SAE. The figures below come from ``signoff sim signoff/sram10t.toml
+study_reference --corner tt,ss,ff,sf,fs --at temp=-40,125 --schematic`` on commit 6626116. Every run lasted 60 ns, and
+no fixed-level window had closed by then.
 
 .. list-table::
    :header-rows: 1

@@ -85,19 +85,7 @@ def load(path):
         given = table.get(name)
         if not isinstance(given, dict):
             raise SizingError(f"{path}: no table of sizes for {name}")
-        wanted = [one.name for one in block.devices]
-        if unknown := sorted(set(given) - set(wanted)):
-            raise SizingError(f"{path}: no device {', '.join(unknown)} in {name}")
-        if missing := [device for device in wanted if device not in given]:
-            raise SizingError(f"{path}: no size in {name} for {', '.join(missing)}")
-        sizes[name] = {}
-        for device in wanted:
-            entry = given[device]
-            if not isinstance(entry, dict) or set(entry) != {"w", "l"}:
-                raise SizingError(f"{path}: {name} {device} needs w and l in um, and nothing else")
-            sizes[name][device] = sizing.Size(
-                sizing.dimension(path, device, "w", entry["w"], sizing.MIN_WIDTH, sizing.MAX_WIDTH),
-                sizing.dimension(path, device, "l", entry["l"], sizing.MIN_LENGTH, sizing.MAX_LENGTH))
+        sizes[name] = sizing.device_sizes(path, given, [one.name for one in block.devices], name)
     return sizes
 
 

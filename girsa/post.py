@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from girsa import measure
+from girsa import measure, window
 from girsa.measure import MeasureError
 
 # a sweep ends within this share of the supply from its rail, which covers the half step that hold.sp adds
@@ -144,7 +144,8 @@ def assist(folder, supply=None):
     return figures | rises | {"early_flips": 2 - len(rises), "rise_pp": min(rises.values())}
 
 
-BENCHES = {"hold": hold, "write": write, "leakage": leakage, "assist": assist}
+BENCHES = {"hold": hold, "write": write, "leakage": leakage, "assist": assist,
+           "study_reference": lambda folder, supply: window.study(folder)}
 
 
 def main(argv):

@@ -80,22 +80,26 @@ def load_cell(path, name=None):
     given = table.get("device", {})
     if not isinstance(given, dict):
         raise SizingError(f"{path}: device must be a table of the cell's devices")
-    wanted = [one.name for one in cell.DEVICES_OF[found]]
+    return found, device_sizes(path, given, [one.name for one in cell.DEVICES_OF[found]], found)
+
+
+def device_sizes(path, given, wanted, owner):
+    """The size of each wanted device of owner, a cell or a block, from the entries of a sizing file."""
     if unknown := sorted(set(given) - set(wanted)):
-        raise SizingError(f"{path}: no device {', '.join(unknown)} in {found}")
+        raise SizingError(f"{path}: no device {', '.join(unknown)} in {owner}")
     if missing := [name for name in wanted if name not in given]:
-        raise SizingError(f"{path}: no size for {', '.join(missing)}")
+        raise SizingError(f"{path}: no size for {', '.join(missing)} in {owner}")
 
     sizes = {}
     for device in wanted:
         entry = given[device]
         if not isinstance(entry, dict):
-            raise SizingError(f"{path}: {device} needs a table of w and l in um")
+            raise SizingError(f"{path}: {owner} {device} needs a table of w and l in um")
         if set(entry) != {"w", "l"}:
-            raise SizingError(f"{path}: {device} needs w and l in um, and nothing else")
+            raise SizingError(f"{path}: {owner} {device} needs w and l in um, and nothing else")
         sizes[device] = Size(dimension(path, device, "w", entry["w"], MIN_WIDTH, MAX_WIDTH),
                              dimension(path, device, "l", entry["l"], MIN_LENGTH, MAX_LENGTH))
-    return found, sizes
+    return sizes
 
 
 def text(name, sizes, comments=()):

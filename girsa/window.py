@@ -1,5 +1,3 @@
-import os
-import sys
 from pathlib import Path
 
 from girsa import measure
@@ -75,22 +73,3 @@ def study(folder):
            for time, table in zip(times, tables)]
     figures["replica_sae_ns"] = (max(sae) - start) * 1e9
     return figures
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("window: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = study(folder)
-    except MeasureError as error:
-        print(f"window: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

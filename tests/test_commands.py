@@ -35,7 +35,7 @@ def refused(run, message):
     ("tests/cases/sizing_boolean_width.toml", "MRS w must be a number in um"),
     ("tests/cases/sizing_nan_width.toml", "MRS w is nan, not a finite number"),
     ("tests/cases/sizing_infinite_length.toml", "MRS l is inf, not a finite number"),
-    ("tests/cases/sizing_entry_not_table.toml", "MRS needs a table of w and l in um"),
+    ("tests/cases/sizing_entry_not_table.toml", "sram10t_cell MRS needs a table of w and l in um"),
     ("tests/cases/sizing_device_not_table.toml", "device must be a table"),
     ("tests/cases/sizing_binary.toml", "not a text file"),
     ("tests/cases", "a folder, not a sizing file"),

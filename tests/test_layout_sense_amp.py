@@ -186,12 +186,6 @@ def test_a_bit_cell_too_narrow_for_the_reset_rows_fails_with_one_line():
         sense_amp.draw(committed() | wide, minimum)
 
 
-def test_a_missing_bit_cell_sizing_fails_with_one_line(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(SizingError, match="^design/sram10t.toml: no such sizing file$"):
-        sense_amp.draw(committed())
-
-
 def test_a_garbled_column_sizing_fails_with_one_line(tmp_path):
     garbled = tmp_path / "column.toml"
     garbled.write_text((ROOT / column.SIZING).read_text().replace("MINA1 = { w = 1.68", "MINA1 = { w = 1.68,,"))

@@ -1,6 +1,6 @@
 import pytest
 
-from girsa import window
+from girsa import post, window
 from girsa.measure import MeasureError
 
 NS = 1e-9
@@ -119,6 +119,18 @@ def test_the_study_reads_both_schemes(tmp_path):
     assert figures["fixed_close_ns"] == pytest.approx(4)
     assert figures["fixed_closed"] == 0
     assert figures["replica_sae_ns"] == pytest.approx(1.5)
+
+
+def test_the_post_command_prints_the_study(tmp_path, capsys):
+    write_reads(tmp_path, *reads([1.8, 1.8, 1.6, 1.2, 0.8, 0.4]))
+    assert post.main(["study_reference", str(tmp_path)]) == 0
+    assert "fixed_open_ns = 2\n" in capsys.readouterr().out
+
+
+def test_the_post_command_fails_on_a_missing_read(tmp_path, capsys):
+    assert post.main(["study_reference", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and err.startswith("girsa.post study_reference: ") and len(err.splitlines()) == 1
 
 
 def test_a_study_with_a_missing_read_fails(tmp_path):

@@ -35,6 +35,9 @@ LI_END = max(LI_SIDE, nm(rules.LI_AREA / rules.LI_WIDTH - rules.LICON_SIZE) // 2
 LICON_INSET = LI_END + 40
 TAP_END = nm(rules.TAP_ENCLOSES_LICON_ONE_WAY)
 IMPLANT = nm(rules.IMPLANT_ENCLOSES_DIFF)
+IMPLANT_EDGE = nm(rules.IMPLANT_SPACE) // 2
+POLY_TO_DIFF = nm(rules.POLY_TO_DIFF)
+POLY_WIDTH = nm(rules.POLY_WIDTH)
 NWELL_PDIFF = nm(rules.NWELL_ENCLOSES_PDIFF)
 NWELL_NTAP = nm(rules.NWELL_ENCLOSES_NTAP)
 NWELL_WIDTH = nm(rules.NWELL_WIDTH)
@@ -175,9 +178,11 @@ def li_across(sheet, x, y):
     sheet.box(rules.LI, x - LI_SIDE, y, x + CT + LI_SIDE, y + CT)
 
 
-def mcon(sheet, x, y):
+def mcon(sheet, x, y, along=False):
+    """An mcon with its met1, enclosed the long way across x for a rail, or along y for a track where asked."""
     sheet.cut(rules.MCON, x, y)
-    sheet.box(rules.MET1, x - M1_END, y - M1_SIDE, x + CT + M1_END, y + CT + M1_SIDE)
+    wide, high = (M1_SIDE, M1_END) if along else (M1_END, M1_SIDE)
+    sheet.box(rules.MET1, x - wide, y - high, x + CT + wide, y + CT + high)
 
 
 def via_stack(sheet, x, y, with_mcon=True):

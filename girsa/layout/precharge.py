@@ -1,21 +1,15 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from girsa import column, sizing
 from girsa.layout import array, bitcell, rules
-from girsa.layout.bitcell import (CT, DIFF_END, DIFF_SPACE, ENDCAP, GATE_GAP, IMPLANT, LI_EDGE, LI_END, LI_SPACE, LINE,
-                                  M1_END, M1_SIDE, M1_SPACE, M2_SPACE, M_EDGE, MCON_EDGE, NPC, NPC_EDGE, NWELL_NTAP,
-                                  NWELL_PDIFF, PAD_TO_PDIFF, POLY_EDGE, POLY_END, TAP_END, VIA, VIA_END, down)
+from girsa.layout.bitcell import (CT, DIFF_END, DIFF_SPACE, ENDCAP, GATE_GAP, IMPLANT, IMPLANT_EDGE, LI_EDGE, LI_END,
+                                  LI_SPACE, LINE, M1_END, M1_SIDE, M1_SPACE, M2_SPACE, M_EDGE, MCON_EDGE, NPC, NPC_EDGE,
+                                  NWELL_NTAP, NWELL_PDIFF, PAD_TO_PDIFF, POLY_EDGE, POLY_END, POLY_TO_DIFF, POLY_WIDTH,
+                                  TAP_END, VIA, VIA_END, down)
 from girsa.sizing import SizingError, nm
 
-CELL_SIZING = Path(__file__).resolve().parents[2] / "design" / "sram10t.toml"
-
 NWELL_EDGE = nm(rules.NWELL_SPACE) // 2
-IMPLANT_EDGE = nm(rules.IMPLANT_SPACE) // 2
 PTAP_TO_NWELL = nm(rules.PTAP_TO_NWELL)
-POLY_TO_DIFF = nm(rules.POLY_TO_DIFF)
-POLY_WIDTH = nm(rules.POLY_WIDTH)
 LI_WIDTH = nm(rules.LI_WIDTH)
 
 # each strip runs up the cell with its source between the two gates, lower device first
@@ -70,9 +64,9 @@ def rail(sheet, width, y, name):
     sheet.text(rules.MET1_LABEL, name, width // 2, y + CT // 2)
 
 
-def draw(sizes, cell_sizes=None):
-    """The precharge cell at the pitch of the bit cell of cell_sizes, the committed bit cell by default."""
-    pitch = bitcell.draw(sizing.load(CELL_SIZING) if cell_sizes is None else cell_sizes)
+def draw(sizes, cell_sizes):
+    """The precharge cell at the pitch of the bit cell of cell_sizes."""
+    pitch = bitcell.draw(cell_sizes)
     unit = pitch.top_cell()
     width = unit.bbox().width()
     lines = {name: point.x for name, point in array.labels(unit, rules.MET2_LABEL).items()}

@@ -1,15 +1,14 @@
 import klayout.db as db
 
-from girsa import column, sizing
+from girsa import column
 from girsa.layout import array, bitcell, rules
-from girsa.layout.bitcell import (CT, DIFF_END, DIFF_SPACE, EDGE_DIFF, ENDCAP, GATE_GAP, IMPLANT, LI_END, LI_SPACE,
-                                  LINE, M1_SIDE, M1_SPACE, M2_SPACE, M_EDGE, NPC_EDGE, NWELL_PDIFF, PAD_TO_DIFF,
-                                  PAD_TO_PDIFF, POLY_EDGE, POLY_END, POLY_SIDE, POLY_SPACE, TAP_END, VIA, VIA_END,
-                                  VIA_SIDE, Sheet, down, rows)
+from girsa.layout.bitcell import (CT, DIFF_END, DIFF_SPACE, EDGE_DIFF, ENDCAP, GATE_GAP, IMPLANT, IMPLANT_EDGE, LI_END,
+                                  LI_SPACE, LINE, M1_END, M1_SIDE, M1_SPACE, M2_SPACE, M_EDGE, NPC_EDGE, NWELL_PDIFF,
+                                  PAD_TO_DIFF, PAD_TO_PDIFF, POLY_EDGE, POLY_END, POLY_SIDE, POLY_SPACE, POLY_TO_DIFF,
+                                  POLY_WIDTH, TAP_END, VIA, VIA_END, VIA_SIDE, Sheet, down, mcon, rows)
 from girsa.sizing import SizingError, nm
 
 NAME = column.SENSE_AMP
-CELL_SIZING = "design/sram10t.toml"
 
 # the input strip from the bottom: its fingers, the nets of its nine diffusions and the nets of its eight gates
 FINGERS = ("MDUMA1", "MINA1", "MINB1", "MDUMB1", "MDUMB2", "MINB2", "MINA2", "MDUMA2")
@@ -19,13 +18,9 @@ GATE_NETS = ("VSS", "RBL", "RBLR", "VSS", "VSS", "RBLR", "RBL", "VSS")
 # the right half is the left half mirrored, so each device on the left names its twin on the right
 TWINS = {"MLNA": "MLNB", "MLPA": "MLPB", "MQN": "MBN", "MQP": "MBP", "MROA": "MROB", "MRXA": "MRXB"}
 
-M1_END = nm(rules.MET1_ENCLOSES_MCON_ONE_WAY)
 M1_WIDTH = nm(rules.MET1_WIDTH)
 MCON_SPACE = nm(rules.MCON_SPACE)
-POLY_TO_DIFF = nm(rules.POLY_TO_DIFF)
-POLY_WIDTH = nm(rules.POLY_WIDTH)
 NDIFF_TO_WELL = nm(rules.NWELL_TO_NDIFF)
-IMPLANT_EDGE = nm(rules.IMPLANT_SPACE) // 2
 CONTACT_ROW = GATE_GAP + CT + GATE_GAP
 CONTACT_END = DIFF_END + CT + GATE_GAP
 RAIL = max(CT + 2 * M1_SIDE, VIA + 2 * VIA_SIDE)
@@ -43,13 +38,6 @@ def check(sizes):
     for left, right in TWINS.items():
         if sizes[left] != sizes[right]:
             raise SizingError(f"{NAME}: {right} must have the size of {left}, as the right half mirrors the left")
-
-
-def mcon(sheet, x, y, along=False):
-    """An mcon with its met1, enclosed the long way across x for a rail or along y for a track."""
-    sheet.cut(rules.MCON, x, y)
-    wide, high = (M1_SIDE, M1_END) if along else (M1_END, M1_SIDE)
-    sheet.box(rules.MET1, x - wide, y - high, x + CT + wide, y + CT + high)
 
 
 def via(sheet, x, y):
@@ -119,10 +107,8 @@ def npc(sheet, width):
         sheet.box(rules.NPC, one.left, one.bottom, one.right, one.top)
 
 
-def draw(sizes, cell_sizes=None):
+def draw(sizes, cell_sizes):
     check(sizes)
-    if cell_sizes is None:
-        cell_sizes = sizing.load(CELL_SIZING)
     drawn = bitcell.draw(cell_sizes)
     unit = drawn.top_cell()
     width = unit.bbox().width()
